@@ -1,0 +1,11 @@
+# ==============================================================================
+# conftest.py              Pytest setup: import tonal from the tree
+# ==============================================================================
+"""Put the project root first on sys.path so tests import this tree's tonal."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))

@@ -1,0 +1,79 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tonal_core.sch  tail, amplifier, pass device and Miller network} -300 -520 0 0 0.4 0.4 {}
+T {the drawn and extracted unit} -300 -470 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -380 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -400 -340 0 1 {name=p2 lab=vss}
+C {iopin.sym} -400 -300 0 1 {name=p3 lab=ib}
+C {ipin.sym} -400 -260 0 0 {name=p4 lab=range_hi}
+C {ipin.sym} -400 -220 0 0 {name=p5 lab=vref}
+C {ipin.sym} -400 -180 0 0 {name=p6 lab=vfb}
+C {iopin.sym} -400 -140 0 1 {name=p7 lab=vout}
+C {tonal_tail.sym} 0 0 0 0 {name=xtail}
+C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 80 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -100 -30 0 0 {name=l3 lab=ib}
+C {lab_pin.sym} -100 0 0 0 {name=l4 lab=range_hi}
+C {lab_pin.sym} -100 30 0 0 {name=l5 lab=bal}
+C {lab_pin.sym} 100 0 0 1 {name=l6 lab=tail}
+C {tonal_ea.sym} 400 0 0 0 {name=xea}
+C {lab_pin.sym} 400 -80 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 400 80 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=vref}
+C {lab_pin.sym} 300 0 0 0 {name=l10 lab=vfb}
+C {lab_pin.sym} 300 30 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} 500 -30 0 1 {name=l12 lab=gate}
+C {lab_pin.sym} 500 30 0 1 {name=l13 lab=bal}
+C {tonal_pass.sym} 800 0 0 0 {name=xpass}
+C {lab_pin.sym} 800 -60 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 720 0 0 0 {name=l15 lab=gate}
+C {lab_pin.sym} 880 0 0 1 {name=l16 lab=vout}
+C {tonal_miller.sym} 800 200 0 0 {name=xmiller}
+C {lab_pin.sym} 720 200 0 0 {name=l17 lab=gate}
+C {lab_pin.sym} 880 200 0 1 {name=l18 lab=vout}
+C {lab_pin.sym} 800 260 0 0 {name=l19 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MRS l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l20 lab=rsense}
+C {lab_pin.sym} -20 300 0 0 {name=l21 lab=ib}
+C {lab_pin.sym} 20 330 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l23 lab=vss}
+T {tail unit, senses that the tail carries current} 40 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MRD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l25 lab=rsense}
+C {lab_pin.sym} 20 530 0 1 {name=l26 lab=rsense}
+C {lab_pin.sym} 20 500 0 1 {name=l27 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MRC l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 280 500 0 0 {name=l29 lab=rsense}
+C {lab_pin.sym} 320 530 0 1 {name=l30 lab=release}
+C {lab_pin.sym} 320 500 0 1 {name=l31 lab=vdd}
+T {mirror lifts release to vdd once the tail runs} 340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MRP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 670 0 1 {name=l32 lab=release}
+C {lab_pin.sym} 280 700 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 320 730 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 320 700 0 1 {name=l35 lab=vss}
+T {off-state leak holds release low with no tail current, short L leaks least} 340 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 580 500 0 0 {name=l37 lab=release}
+C {lab_pin.sym} 620 530 0 1 {name=l38 lab=gate}
+C {lab_pin.sym} 620 500 0 1 {name=l39 lab=vdd}
+T {gate pull-up until the tail runs, minimum size for low leakage} 640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CREL model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 870 0 0 {name=l44 lab=release}
+C {lab_pin.sym} 300 930 0 0 {name=l45 lab=vss}
+T {0.5 pF on release: about 100 us at 4 nA, so the gate is held until the supply ramp is over} 320 930 0 0 0.2 0.2 {}
+C {capa.sym} 1100 0 0 0 {name=CWG m=1 value=20f}
+C {lab_pin.sym} 1100 -30 0 0 {name=l40 lab=gate}
+C {lab_pin.sym} 1100 30 0 0 {name=l41 lab=vss}
+T {wire load estimate, gate} 1120 30 0 0 0.2 0.2 {}
+C {capa.sym} 1300 0 0 0 {name=CWO m=1 value=50f}
+C {lab_pin.sym} 1300 -30 0 0 {name=l42 lab=vout}
+C {lab_pin.sym} 1300 30 0 0 {name=l43 lab=vss}
+T {wire load estimate, vout} 1320 30 0 0 0.2 0.2 {}
