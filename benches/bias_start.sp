@@ -69,19 +69,18 @@ linearize i(vsense)
 let ib_diode = i(vsense)
 let ib_final = mean(ib_diode[1300,1400])
 
-* A dead reference must not yield a start-up time, so the measure below is
-* left to fail and void the run.
+* A dead reference has no settled current to measure against, so it is given
+* the whole record as its start-up time: a lower bound that fails the row.
 if ib_final < 1e-9
-  echo "error: reference did not start"
-  meas tran ib_dead when i(vsense)=1
-  let ib_dead_na = ib_dead * 1e9
+  echo "reference did not start within the record"
+  let t_us = 700
 else
   let ib_na = ib_final * 1e9
   let outside = abs(ib_diode - ib_final) gt 0.1 * ib_final
   let t_us = vecmax(time * outside) * 1e6
   echo "ib_na = $&ib_na"
-  echo "t_start_us = $&t_us"
 end
+echo "t_start_us = $&t_us"
 .endc
 
 .end

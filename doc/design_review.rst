@@ -1,0 +1,105 @@
+.. ============================================================================
+.. design_review.rst        Review findings and the runs that cover them
+.. ============================================================================
+
+=====================
+1. TONAL design review
+=====================
+
+The plan was reviewed before circuit work, and a second review of the plan
+followed. Both worked concrete cases by hand and with small-signal models. No
+finding was simulated before the fix was chosen, so each one is covered by a
+run of the sign-off configuration (``signoff/tonal.toml``) or by a test.
+
+1.1 Findings
+============
+
+The table gives each finding with its failing case, its severity, the fix and
+the check that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - High range at 5 uA, ss_cold. A 580 k rhigh nulling resistor grows to
+       about 770 k, its zero falls below the crossover and the loop gain
+       flattens at 1.2 to 2.2, leaving 26 to 47 degrees.
+     - Serious
+     - Rz is 178 k (two 89 k rhigh segments), so beta * gm1,high * Rz is 0.28
+       at tt and stays below 0.7 with the wcs resistor, 0 C and a tail 1.3
+       times high.
+     - ``phase_margin`` at 5 uA on every corner, with the crossover printed
+       as ``loop.fc_khz``.
+   * - R2
+     - The loop table assumed a pass device in weak inversion and left out
+       C1 * C_L / Cc, so the planned tails gave a crossover of 0.83 to 1.31
+       times the output pole.
+     - Serious
+     - The tails are set from the simulated gm2 (1.84 uS at 60 nA and
+       15.7 uS at 520 nA, tt). The pass device (40u / 1u) stays in weak
+       inversion at 520 nA. Tails of 12 nA and 100 nA give a crossover of
+       0.54 and 0.51 times the output pole.
+     - ``openloop`` prints gm2, p2 and the ratio at both minimum loads, held
+       by the own rows ``loop_ratio`` and ``loop_ratio_hi`` (at most 0.87),
+       and ``phase_margin``.
+   * - R3
+     - At power-up nothing drives the pass gate, Cc holds it near vout and
+       the output charges to 0.86 to 1.1 V.
+     - Serious
+     - The pull-up MPU holds the gate at vdd until a replica of a tail unit
+       lifts the release node. A 0.5 pF capacitor on release delays this by
+       about 100 us, so a reference that starts during the supply ramp
+       cannot release the gate early.
+     - ``startup`` at every corner, with ``startup.vout_peak`` held by the
+       own row ``startup_peak`` (at most 0.66 V).
+   * - R4
+     - With the reference stuck at zero, vout sits at 0.95 V and a settling
+       measurement against its own final value passes, as does a quiescent
+       current of divider plus leakage.
+     - Serious
+     - ``startup`` runs 2.2 ms. The time to regulation is the last time vout
+       is outside 0.570 to 0.630 V or more than 5 mV from its final mean,
+       and it fails when vout ends outside the band or still moves. Every
+       bench checks vout and the tail indicator at its operating points.
+     - The dead-reference cases of ``tests/test_measure.py`` and the planted
+       fault ``bias_no_startup``.
+   * - R5
+     - With ``range_hi`` cut from the tail, every locked row passes.
+     - Serious
+     - ``iq`` prints the step from low to high range.
+     - Own row ``iq_step`` (at least 50 nA) and the planted fault
+       ``range_switch_open``.
+   * - R6
+     - A range change at 100 nA runs the high range below its design load,
+       with 22 to 33 degrees, which must not be judged as a locked load.
+     - Moderate
+     - ``loop`` prints it as ``pm_edge_deg``, reported only.
+     - Stretch row ``pm_edge``, and ``range_dev`` on every corner.
+   * - S1
+     - ss_cold, low range, tail 12 nA. The gate starts at vdd and Cc must
+       move by about 0.95 V at I_tail / Cc, which takes 790 us and more than
+       1 ms in total. The plan's fallback boost had no detector and ended at
+       an absolute 0.57 V.
+     - Serious
+     - A start-up boost is built. A 1:1 replica of the amplifier's mirror
+       diode current (``bal``) is compared with a sink of two stacked tail
+       units (about 2 nA). While the mirror carries less, the amplifier is
+       slewing and the high-range units are switched in. The boost ends when
+       the amplifier stops slewing, not at a fixed output level.
+     - ``startup`` at every corner, and the own row ``iq_lo_all`` (at most
+       150 nA at every corner), which fails if the boost never ends.
+   * - S2
+     - No load capacitance was specified. 50 pF in the user's domain puts
+       the low-range crossover at 1.3 times the output pole and the margin
+       near 40 degrees.
+     - Serious
+     - The largest external capacitance on ``vout`` is stated as 20 pF, and
+       the low-range tail was lowered to 12 nA for it.
+     - ``loop``, ``load_lo``, ``load_hi``, ``range`` and ``startup`` run with
+       none and with 20 pF, and print the worse figure.
