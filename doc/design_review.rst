@@ -32,8 +32,8 @@ the check that covers it.
        flattens at 1.2 to 2.2, leaving 26 to 47 degrees.
      - Serious
      - Rz is 178 k (two 89 k rhigh segments), so beta * gm1,high * Rz is 0.28
-       at tt and stays below 0.7 with the wcs resistor, 0 C and a tail 1.3
-       times high.
+       at tt (``openloop`` crossover on the schematic). A hand estimate with
+       the wcs resistor, 0 C and a tail 1.3 times high gives 0.53.
      - ``phase_margin`` at 5 uA on every corner, with the crossover printed
        as ``loop.fc_khz``.
    * - R2
@@ -42,7 +42,7 @@ the check that covers it.
        times the output pole.
      - Serious
      - The tails are set from the simulated gm2 (1.84 uS at 60 nA and
-       15.7 uS at 520 nA, tt). The pass device (40u / 1u) stays in weak
+       15.7 uS at 520 nA, ``openloop`` bench on the schematic at tt). The pass device (40u / 1u) stays in weak
        inversion at 520 nA. Tails of 12 nA and 100 nA give a crossover of
        0.54 and 0.51 times the output pole.
      - ``openloop`` prints gm2, p2 and the ratio at both minimum loads, held
@@ -102,4 +102,6 @@ the check that covers it.
      - The largest external capacitance on ``vout`` is stated as 20 pF, and
        the low-range tail was lowered to 12 nA for it.
      - ``loop``, ``load_lo``, ``load_hi``, ``range`` and ``startup`` run with
-       none and with 20 pF, and print the worse figure.
+       none and with 20 pF, and print the worse figure. A copy of the loop
+       bench with 50 pF, run once on the schematic, gave 48.6 degrees at tt
+       and 42.4 degrees at ff_hot, so the case held.
