@@ -43,12 +43,8 @@ def _is_number(text):
     return True
 
 
-def read_table(path, columns):
-    """Read a wrdata table (header of vector names, then rows of floats).
-
-    Returns {name: array} for the requested column names. The first column
-    is the scale (time or frequency) and must be strictly increasing.
-    """
+def _parse(path, columns):
+    """Header, requested names and checked float rows of a wrdata table."""
     names = [columns] if isinstance(columns, str) else list(columns)
     if not names:
         raise MeasureError("no column requested")
@@ -81,6 +77,16 @@ def read_table(path, columns):
         if not np.all(np.isfinite(row)):
             raise MeasureError(f"{path}:{n}: NaN or infinite value")
         rows.append(row)
+    return header, names, rows
+
+
+def read_table(path, columns):
+    """Read a wrdata table (header of vector names, then rows of floats).
+
+    Returns {name: array} for the requested column names. The first column
+    is the scale (time or frequency) and must be strictly increasing.
+    """
+    header, names, rows = _parse(path, columns)
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} data row(s), need 2")
 
@@ -94,35 +100,13 @@ def read_table(path, columns):
 def read_point(path, columns):
     """Read a one-row wrdata table written in an operating-point plot.
 
-    Returns {name: float}. The same garbled-input rules as read_table apply,
-    except that exactly one data row is required.
+    Returns {name: float}, with the same checks as read_table except that
+    exactly one data row is required.
     """
-    names = [columns] if isinstance(columns, str) else list(columns)
-    if not names:
-        raise MeasureError("no column requested")
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise MeasureError(f"{path}: cannot read: {exc}") from exc
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: {len(lines) - 1 if lines else 0} data"
-                           " rows, need exactly 1")
-    header, fields = lines
-    if all(_is_number(field) for field in header):
-        raise MeasureError(f"{path}: first line is data, not a header")
-    if len(fields) != len(header):
-        raise MeasureError(f"{path}: {len(fields)} fields, header has"
-                           f" {len(header)}")
-    point = {}
-    for name in names:
-        if header.count(name) != 1:
-            raise MeasureError(f"{path}: column {name!r} missing or repeated")
-        field = fields[header.index(name)]
-        if not _is_number(field) or not np.isfinite(float(field)):
-            raise MeasureError(f"{path}: {name} = {field!r} is not a number")
-        point[name] = float(field)
-    return point
+    header, names, rows = _parse(path, columns)
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need exactly 1")
+    return {name: rows[0][header.index(name)] for name in names}
 
 
 # ------------------------------------------------------------------------------

@@ -149,10 +149,10 @@ def iq(folder):
 def startup(folder):
     times, peaks = [], []
     for path in records(folder, "startup_*.txt"):
-        t, vout, _ = transient(path)
+        t, vout, tail_on = transient(path)
         times.append(measure.time_to_regulation(t, vout))
         peaks.append(measure.peak(t, vout))
-        settled(*transient(path), t[-1] - 200e-6, t[-1])
+        settled(t, vout, tail_on, t[-1] - 200e-6, t[-1])
     emit("t_reg_us", 1e6 * max(times))
     emit("vout_peak", max(peaks))
 
