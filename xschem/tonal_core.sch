@@ -47,6 +47,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l25 lab=rsense}
 C {lab_pin.sym} 20 530 0 1 {name=l26 lab=rsense}
 C {lab_pin.sym} 20 500 0 1 {name=l27 lab=vdd}
+T {diode of the release mirror, 1u/4u, same size as MRC} 40 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MRC l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 280 500 0 0 {name=l29 lab=rsense}

@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {diode unit} 40 30 0 0 0.2 0.2 {}
+T {diode unit, the same size as every copy} 40 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MLO[2:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ib}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 220 -330 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 180 -300 0 0 {name=l34 lab=range_b}
 C {lab_pin.sym} 220 -270 0 1 {name=l35 lab=range_on}
 C {lab_pin.sym} 220 -300 0 1 {name=l36 lab=vdd}
-T {switch driver} 240 -260 0 0 0.2 0.2 {}
+T {switch driver, minimum size, leaks 0.2 to 0.3 nA at ff_hot} 240 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MBS1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l37 lab=bal}
 C {lab_pin.sym} 680 0 0 0 {name=l38 lab=ib}
@@ -86,4 +86,4 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 980 -300 0 0 {name=l50 lab=bal}
 C {lab_pin.sym} 1020 -270 0 1 {name=l51 lab=boost}
 C {lab_pin.sym} 1020 -300 0 1 {name=l52 lab=vdd}
-T {boost while bal is low} 1040 -260 0 0 0.2 0.2 {}
+T {boost while bal is low, minimum size as the driver} 1040 -260 0 0 0.2 0.2 {}
