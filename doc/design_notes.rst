@@ -27,11 +27,13 @@ for added gate and output capacitance.
 1.2 Start-up slewing at ss_cold
 ===============================
 
-With an ideal 3 nA reference at ss_cold, the prototype reached 0.57 V after
-1.03 ms, because the output can only rise at I_tail / Cc once the gate has
+With an ideal 3 nA reference at ss_cold, the prototype netlist reached
+0.57 V after 1.03 ms (plain ngspice), because the output can only rise at I_tail / Cc once the gate has
 left vdd. A start-up boost was added: a replica of the mirror diode current
 is compared with a 2 nA sink, and the high-range units are switched in while
-the amplifier slews. The same case then reached 0.57 V at 225 us.
+the amplifier slews. The same prototype case then reached 0.57 V at 225 us
+(plain ngspice). The schematic reaches regulation in 260 us at ss_cold in the
+sign-off run.
 
 1.3 Boost detector stuck between its rails
 ==========================================
@@ -39,15 +41,18 @@ the amplifier slews. The same case then reached 0.57 V at 225 us.
 The first detector used a half-size replica (3 nA at the 12 nA tail) against
 a full 4 nA unit. In regulation the replica was weaker than the sink, so the
 boost turned on, the mirror current rose, the boost turned off again, and the
-detector node settled near mid-rail with 3.5 uA through its inverter. The
+detector node settled near mid-rail with 3.5 uA through its inverter (plain
+ngspice operating point of the prototype netlist at tt). The
 replica is now 1:1 and the sink is two stacked units (about 2 nA), which
 leaves a margin of three in regulation.
 
 1.4 Pass gate released during the supply ramp
 =============================================
 
-With the stand-in reference on from time zero, the release node rose with
-vdd, the pull-up let go during the ramp and the output went to 1.0 V. Cc had
+With an ideal 4 nA stand-in for the reference, on from time zero, the release
+node rose with vdd, the pull-up let go during the ramp and the output went to
+1.0 V (``regulate`` bench on the schematic core at tt, through
+``signoff sim``). Cc had
 held the gate near vout, so the pass device turned on as the supply rose. A
 0.5 pF capacitor on the release node now delays the release by about 100 us
 at 4 nA, so the gate follows vdd through a 10 us ramp. The output peak is
@@ -58,7 +63,8 @@ than 100 us are not covered by this delay.
 ===============================================
 
 ngspice stopped with "timestep too small" at node vref when the boost turned
-off, about 72 us into start-up. With currents of a few nA, the default
+off, about 72 us into start-up (``regulate`` bench on the schematic at tt,
+through ``signoff sim``). With currents of a few nA, the default
 absolute tolerance of 1 pA is too coarse. ``abstol=1e-14`` was added to the
 simulator options in the sign-off configuration.
 
@@ -74,8 +80,9 @@ at its full value at 0.6 V.
 =================================
 
 The amplifier gain is 41 (32 dB) at tt in the ``openloop`` bench, against the
-plan's 150. The L=2u NMOS pair has gm/gds of about 40 at 3.5 nA a side, and
-longer channels help little (49 at 4u, 73 at 8u). Every locked row is met
+plan's 150 (``signoff sim`` on the schematic). The L=2u NMOS pair has gm/gds
+of about 40 at 3.5 nA a side, and longer channels help little (49 at 4u, 73
+at 8u, plain ngspice on single devices at tt). Every locked row is met
 with this gain (line regulation 0.14 mV worst, sign-off run), so the gap is
 kept on the pending list until a cascode is weighed against the headroom.
 
@@ -84,7 +91,8 @@ kept on the pending list until a cascode is weighed against the headroom.
 
 The first reference kept its core in NMOS. In weak inversion the LV NMOS
 current rose 20 to 30 % over 0.6 V of drain voltage even at L=20u, and a
-diode at a few nA sat below 4 kT/q at ff and 70 C. The core was moved to a
+diode at a few nA sat below 4 kT/q at ff and 70 C (plain ngspice runs of
+single devices and of that first core). The core was moved to a
 PMOS self-cascode with NMOS mirrors of a short device over an 80u one.
 
 1.9 Netlists without .subckt
@@ -100,4 +108,5 @@ passes it with ``--preinit`` and checks each netlist for its ``.subckt``.
 With the start-up removed, ``bias_start`` first made its measure fail on
 purpose. signoff counts a voided run as an error, not as a caught fault. The
 bench now reports the whole record (700 us) as the start-up time of a
-reference that never started, which fails the row.
+reference that never started, which fails the row. The sign-off run catches
+the fault with 700 us at tt.
