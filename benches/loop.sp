@@ -6,16 +6,14 @@ TONAL loop: loop gain broken at fb, four loads and the mode edge
 * divider tap and the amplifier input. The amplifier input is a gate, so one
 * voltage injection gives the loop gain.
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/tonal_stimulus.spice
 .param cext=1f sel=1 iload=40n
 
-* supplies, reference and range pin
+* supplies and range select
 vsup     vdd       0         {vdd}
 vlogic   vlogic    0         {vdd}
 vsel     sel_b     0         {vdd*sel}
-vrefsrc  vref_src  0         {vref}
-rrefsrc  vref_src  vref      100k
-xdrive   range_hi  sel_b     vlogic  0   sg13g2_inv_1
+viset    iset      0         {iload}
 
 * regulator, opened at fb
 xbias    vdd       0         ib                                  tonal_bias
@@ -23,11 +21,6 @@ xcore    vdd       0         ib  range_hi  vref  vfb  vout       tonal_core
 xdivider vout      fb        0                                   tonal_divider
 xcout    vout      0                                             tonal_cout
 vprobe   vfb       fb        dc 0 ac 1
-
-* load
-viset    iset      0         {iload}
-cext     vout      0         {cext}
-bload    vout      0         i = v(iset) * tanh(max(v(vout), 0) / 0.05)
 
 .control
 set wr_singlescale

@@ -80,6 +80,18 @@ def records(folder, pattern):
     return paths
 
 
+def ac_records(folder, bench, columns):
+    """Each operating point of an AC bench with its response table.
+
+    The deck writes BENCH_op_CASE.txt and BENCH_CASE.txt for every case.
+    """
+    for op_path in records(folder, f"{bench}_op_*.txt"):
+        point = measure.read_point(op_path, columns)
+        response = op_path.with_name(op_path.name.replace(f"{bench}_op_",
+                                                          f"{bench}_"))
+        yield point, response
+
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
@@ -159,12 +171,10 @@ def startup(folder):
 
 def loop(folder):
     margins = {}
-    for op_path in records(folder, "loop_op_*.txt"):
-        point = measure.read_point(op_path, [VOUT, "v(xcore.release)", VDD,
-                                             "v(iset)", "v(range_hi)"])
+    columns = [VOUT, "v(xcore.release)", VDD, "v(iset)", "v(range_hi)"]
+    for point, gain_path in ac_records(folder, "loop", columns):
         measure.require_alive(point[VOUT],
                               point["v(xcore.release)"] / point[VDD])
-        gain_path = op_path.with_name(op_path.name.replace("loop_op_", "loop_"))
         gain = measure.read_table(gain_path, ["frequency", "lg_re", "lg_im"])
         pm, fc = measure.phase_margin(gain["frequency"], gain["lg_re"],
                                       gain["lg_im"])
@@ -185,12 +195,9 @@ def loop(folder):
 
 def psrr(folder):
     worst = np.inf
-    for op_path in records(folder, "psrr_op_*.txt"):
-        point = measure.read_point(op_path, [VOUT, RELEASE, VDD])
+    for point, gain_path in ac_records(folder, "psrr", [VOUT, RELEASE, VDD]):
         measure.require_alive(point[VOUT], point[RELEASE] / point[VDD])
-        gain = measure.read_table(
-            op_path.with_name(op_path.name.replace("psrr_op_", "psrr_")),
-            ["frequency", "h_re", "h_im"])
+        gain = measure.read_table(gain_path, ["frequency", "h_re", "h_im"])
         gain_db = 20 * np.log10(np.hypot(gain["h_re"], gain["h_im"]))
         at_10k = np.interp(np.log10(10e3), np.log10(gain["frequency"]),
                            gain_db)
