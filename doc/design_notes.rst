@@ -32,7 +32,7 @@ With an ideal 3 nA reference at ss_cold, the prototype netlist reached
 left vdd. A start-up boost was added: a replica of the mirror diode current
 is compared with a 2 nA sink, and the high-range units are switched in while
 the amplifier slews. The same prototype case then reached 0.57 V at 225 us
-(plain ngspice). The schematic reaches regulation in 260 us at ss_cold in the
+(plain ngspice). The schematic reaches regulation in 258 us at ss_cold in the
 sign-off run.
 
 1.3 Boost detector stuck between its rails
@@ -110,3 +110,20 @@ purpose. signoff counts a voided run as an error, not as a caught fault. The
 bench now reports the whole record (700 us) as the start-up time of a
 reference that never started, which fails the row. The sign-off run catches
 the fault with 700 us at tt.
+
+1.11 Time step failures at switch edges
+=======================================
+
+After the bench fixture was split into a stimulus file and the regulator,
+with no change to any element, ``startup`` and ``regulate`` stopped with
+"timestep too small" at ff_hot when the boost switch closed 8 us into the
+ramp, and with the charge tolerance tightened alone ``range`` stopped at tt
+when the range switch closed. The switched units' node sits at 0 V while it
+is open, so closing a switch shares charge with the tail node within a few
+nanoseconds, while every current around it is a few nA. Newton failed at
+that edge with the default charge and voltage tolerances, and which case
+failed depended on the element order. The simulator options are now
+``abstol=1e-14 chgtol=1e-16 vntol=1e-7``, which ran every bench at every
+corner and sample of the sign-off run. A shunt resistance to ground also
+cleared the failures but was not used, because a 1 pA shunt is comparable
+to the leakage that holds the reference's start-up nodes.

@@ -56,7 +56,7 @@ is drawn yet, so no figure comes from an extracted netlist.
 | Quiescent current, low range | at most 150 nA | 53.2 nA | tt | schematic |
 | Quiescent current, high range | at most 500 nA | 155.9 nA | tt | schematic |
 | Phase margin at the four locked loads | at least 45 deg | 48.5 deg | ff_hot | schematic |
-| Time to regulation, 10 us supply ramp | at most 1000 us | 260 us | ss_cold | schematic |
+| Time to regulation, 10 us supply ramp | at most 1000 us | 258 us | ss_cold | schematic |
 | Reference start-up | at most 500 us | 85.5 us | ss_cold | schematic |
 | Supply rejection at 10 kHz (stretch) | at least 20 dB | 0.33 dB | ff_hot | schematic, missed |
 | Model line agreement | at most 1 | not built | | |
