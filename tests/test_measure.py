@@ -16,6 +16,7 @@ import pytest
 from tonal.measure import (
     MeasureError,
     deviation,
+    first_crossing,
     peak,
     phase_margin,
     read_point,
@@ -174,6 +175,58 @@ def test_peak_is_not_largest_magnitude():
 def test_peak_bad_window(t_start, t_stop):
     with pytest.raises(MeasureError):
         peak(T_MS, np.full_like(T_MS, 0.6), t_start, t_stop)
+
+
+# ------------------------------------------------------------------------------
+# first_crossing
+# ------------------------------------------------------------------------------
+
+def dip(t):
+    """Supply at 1.2 V that falls to 0.5 V at 300 us and returns at 600 us,
+    each edge 10 us long."""
+    down = np.clip((t - 300e-6) / 10e-6, 0, 1)
+    up = np.clip((t - 600e-6) / 10e-6, 0, 1)
+    return 1.2 - 0.7 * down + 0.7 * up
+
+
+def test_crossing_ramp():
+    v = np.clip(T_MS / 100e-6, 0, 1) * 1.2
+    assert first_crossing(T_MS, v, 1.08) == pytest.approx(90e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("rising, expected", [(False, 302.857e-6),
+                                              (True, 607.143e-6)])
+def test_crossing_direction(rising, expected):
+    v = dip(T_MS)
+    assert first_crossing(T_MS, v, 1.0, rising=rising) == \
+        pytest.approx(expected, rel=1e-5)
+
+
+def test_crossing_after_start():
+    v = dip(T_MS) + dip(T_MS - 350e-6) - 1.2
+    assert first_crossing(T_MS, v, 1.0) == pytest.approx(607.143e-6, rel=1e-5)
+    assert first_crossing(T_MS, v, 1.0, t_start=700e-6) == \
+        pytest.approx(957.143e-6, rel=1e-5)
+
+
+def test_crossing_never_raises():
+    with pytest.raises(MeasureError):
+        first_crossing(T_MS, np.full_like(T_MS, 1.2), 1.08)
+    with pytest.raises(MeasureError):
+        first_crossing(T_MS, dip(T_MS), 1.0, t_start=650e-6)
+
+
+@pytest.mark.parametrize("defect", ["nan", "short", "reversed"])
+def test_crossing_bad_input(defect):
+    t, v = T_MS.copy(), dip(T_MS)
+    if defect == "nan":
+        v[10] = np.nan
+    elif defect == "short":
+        v = v[:-1]
+    else:
+        t = t[::-1]
+    with pytest.raises(MeasureError):
+        first_crossing(t, v, 1.0)
 
 
 # ------------------------------------------------------------------------------

@@ -24,6 +24,7 @@ __all__ = [
     "time_to_regulation",
     "require_alive",
     "peak",
+    "first_crossing",
 ]
 
 
@@ -209,6 +210,26 @@ def peak(t, v, t_start=None, t_stop=None):
     t, v = _series(t, v)
     inside, _, _ = _window(t, t_start, t_stop)
     return float(np.max(v[inside]))
+
+
+def first_crossing(t, v, level, rising=True, t_start=None):
+    """First instant after t_start at which v crosses level in the given
+    direction, interpolated linearly. Raises if it never does."""
+    t, v = _series(t, v)
+    level = _scalar(level, "level")
+    inside, _, _ = _window(t, t_start, None)
+    start = int(np.flatnonzero(inside)[0])
+    if rising:
+        hits = (v[start:-1] < level) & (v[start + 1:] >= level)
+    else:
+        hits = (v[start:-1] > level) & (v[start + 1:] <= level)
+    if not hits.any():
+        way = "rise" if rising else "fall"
+        raise MeasureError(f"never {way}s through {level:.6g} after"
+                           f" t = {t[start]:g}")
+    k = start + int(np.flatnonzero(hits)[0])
+    return float(t[k] + (level - v[k]) / (v[k + 1] - v[k])
+                 * (t[k + 1] - t[k]))
 
 
 def settling_time(t, v, t_edge, tolerance, final=None, t_stop=None):
