@@ -26,11 +26,12 @@ vprobe   vfb       fb        dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 
-* Low range at 40 and 100 nA, high range at 0.5 and 5 uA and at the mode
-* edge (100 nA). Each op file carries its load and range for the post script.
+* Low range at 40 and 100 nA and with no load, high range at 0.5 and 5 uA,
+* at the mode edge (100 nA) and at 40 nA. Each op file carries its load and
+* range for the post script.
 foreach cx 1f 20p
   alterparam sel = 1
-  foreach il 40n 100n
+  foreach il 40n 100n 0
     alterparam cext = $cx
     alterparam iload = $il
     reset
@@ -43,7 +44,7 @@ foreach cx 1f 20p
     wrdata loop_lo_{$il}_{$cx}.txt lg_re lg_im
   end
   alterparam sel = 0
-  foreach il 500n 5u 100n
+  foreach il 500n 5u 100n 40n
     alterparam cext = $cx
     alterparam iload = $il
     reset

@@ -1,25 +1,27 @@
-TONAL openloop: core small-signal figures at each range's minimum load
+TONAL openloop: crossover over output pole at each range's minimum load
 * ==============================================================================
-* openloop.sp              Pass gm, output pole and amplifier gain
+* openloop.sp              Loop ratio and stage gains from port ratios
 * ==============================================================================
-* The loop is closed for the operating point. Device figures come from the
-* schematic instances, so the deck needs the schematic core. C_L and Cc are
-* measured on spare copies of tonal_cout, tonal_divider and tonal_miller.
+* The loop is broken at fb as in the loop bench, and only ports and the
+* labelled gate net are read, so the schematic and the extracted core are
+* measured alike. The output pole is taken where the loop phase has fallen
+* to -135 degrees.
 
-.include $ROOT/benches/tonal_fixture.spice
+.include $ROOT/benches/tonal_stimulus.spice
 .param cext=1f sel=1 iload='sel > 0.5 ? 40n : 500n'
 
-vsup     vdd       0    {vdd}
-vlogic   vlogic    0    {vdd}
-vsel     sel_b     0    {vdd*sel}
-viset    iset      0    {iload}
+* supplies and range select
+vsup     vdd       0         {vdd}
+vlogic   vlogic    0         {vdd}
+vsel     sel_b     0         {vdd*sel}
+viset    iset      0         {iload}
 
-* spare passives for C_L and Cc
-vcl      cl        0    dc 0.6 ac 1
-xcl      cl        0                tonal_cout
-xdl      cl        cl_fb  0         tonal_divider
-vcc      cc        0    dc 0 ac 1
-xcc      cc        0    0           tonal_miller
+* regulator, opened at fb
+xbias    vdd       0         ib                                  tonal_bias
+xcore    vdd       0         ib  range_hi  vref  vfb  vout       tonal_core
+xdivider vout      fb        0                                   tonal_divider
+xcout    vout      0                                             tonal_cout
+vprobe   vfb       fb        dc 0 ac 1
 
 .control
 set wr_singlescale
@@ -30,28 +32,16 @@ foreach sel 1 0
   alterparam sel = $sel
   reset
   op
-  let gm2      = @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[gm]
-  let id2      = @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[ids]
-  let cgg2     = @n.xdut.xcore.xpass.xmp.nsg13_lv_pmos[cgg]
-  let gm1      = @n.xdut.xcore.xea.xm2a.nsg13_lv_nmos[gm] + @n.xdut.xcore.xea.xm2b.nsg13_lv_nmos[gm]
-  let id1      = @n.xdut.xcore.xea.xm2a.nsg13_lv_nmos[ids] + @n.xdut.xcore.xea.xm2b.nsg13_lv_nmos[ids]
-  let gds1     = @n.xdut.xcore.xea.xm2a.nsg13_lv_nmos[gds] + @n.xdut.xcore.xea.xm2b.nsg13_lv_nmos[gds]
-  let cdd1     = @n.xdut.xcore.xea.xm2a.nsg13_lv_nmos[cdd] + @n.xdut.xcore.xea.xm2b.nsg13_lv_nmos[cdd]
-  let gm3      = @n.xdut.xcore.xea.xm3a.nsg13_lv_pmos[gm] + @n.xdut.xcore.xea.xm3b.nsg13_lv_pmos[gm]
-  let id3      = @n.xdut.xcore.xea.xm3a.nsg13_lv_pmos[ids] + @n.xdut.xcore.xea.xm3b.nsg13_lv_pmos[ids]
-  let gds4     = @n.xdut.xcore.xea.xm4a.nsg13_lv_pmos[gds] + @n.xdut.xcore.xea.xm4b.nsg13_lv_pmos[gds]
-  let cdd4     = @n.xdut.xcore.xea.xm4a.nsg13_lv_pmos[cdd] + @n.xdut.xcore.xea.xm4b.nsg13_lv_pmos[cdd]
-  let beta     = v(xdut.fb) / v(vout)
-  let vo       = v(vout)
-  let release  = v(xdut.xcore.release)
-  let supply   = v(vdd)
-  wrdata openloop_op_{$sel}.txt vo release supply gm2 id2 cgg2 gm1 id1 gds1 cdd1 gm3 id3 gds4 cdd4 beta
+  wrdata openloop_op_{$sel}.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi)
+  ac dec 40 1 10meg
+  let lg = -v(fb) / v(vfb)
+  let ea = v(xcore.gate) / v(vfb)
+  let stage = v(vout) / v(xcore.gate)
+  let lg_re = real(lg)
+  let lg_im = imag(lg)
+  let ea_mag = abs(ea)
+  let stage_mag = abs(stage)
+  wrdata openloop_{$sel}.txt lg_re lg_im ea_mag stage_mag
 end
-
-* capacitance of the spare passives at 1 kHz
-ac lin 1 1k 1k
-let c_load   = imag(-i(vcl)) / (2 * pi * 1k)
-let c_miller = imag(-i(vcc)) / (2 * pi * 1k)
-wrdata openloop_caps.txt c_load c_miller
 .endc
 .end

@@ -1,14 +1,15 @@
-TONAL startup: 10 us supply ramp in both ranges
+TONAL startup: supply ramps from 10 us to 5 ms in both ranges
 * ==============================================================================
 * startup.sp               Time to regulation from power-up
 * ==============================================================================
+* sel = 1 is the low range at 40 nA, sel = 0 the high range at 500 nA.
 
 .include $ROOT/benches/tonal_fixture.spice
-.param cext=1f sel=1 iload=40n
+.param cext=1f sel=1 iload='sel > 0.5 ? 40n : 500n' tramp=10u
 
-vsup     vdd       0    pwl(0 0 10u {vdd})
-vlogic   vlogic    0    pwl(0 0 10u {vdd})
-vsel     sel_b     0    pwl(0 0 10u {vdd*sel})
+vsup     vdd       0    pwl(0 0 {tramp} {vdd})
+vlogic   vlogic    0    pwl(0 0 {tramp} {vdd})
+vsel     sel_b     0    pwl(0 0 {tramp} {vdd*sel})
 viset    iset      0    {iload}
 
 .control
@@ -16,24 +17,29 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.release) v(vdd)
 
-* low range at 40 nA, with and without external capacitance
-tran 1u 2.2m 0 2u
-wrdata startup_lo_c0.txt v(vout) v(xdut.xcore.release) v(vdd)
-alterparam cext = 20p
-reset
-tran 1u 2.2m 0 2u
-wrdata startup_lo_c1.txt v(vout) v(xdut.xcore.release) v(vdd)
+* 10 us ramp, with and without external capacitance
+foreach sel 1 0
+  foreach cx 1f 20p
+    alterparam sel = $sel
+    alterparam cext = $cx
+    alterparam tramp = 10u
+    reset
+    tran 1u 2.2m 0 2u
+    wrdata startup_{$sel}_10u_{$cx}.txt v(vout) v(xdut.xcore.release) v(vdd)
+  end
+end
 
-* high range at 500 nA
-alterparam sel = 0
-alterparam iload = 500n
-alterparam cext = 1f
-reset
-tran 1u 2.2m 0 2u
-wrdata startup_hi_c0.txt v(vout) v(xdut.xcore.release) v(vdd)
-alterparam cext = 20p
-reset
-tran 1u 2.2m 0 2u
-wrdata startup_hi_c1.txt v(vout) v(xdut.xcore.release) v(vdd)
+* slow ramps, each followed by 2.2 ms at full supply
+foreach sel 1 0
+  foreach ramp 100u 300u 500u 1m 5m
+    alterparam sel = $sel
+    alterparam cext = 1f
+    alterparam tramp = $ramp
+    reset
+    let tstop = $ramp + 2.2m
+    tran 2u $&tstop 0 4u
+    wrdata startup_{$sel}_{$ramp}_1f.txt v(vout) v(xdut.xcore.release) v(vdd)
+  end
+end
 .endc
 .end

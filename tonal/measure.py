@@ -356,3 +356,4 @@ def phase_margin(f, re, im):
     margin = 180 + phase[k] + frac * (phase[k + 1] - phase[k])
     worst = np.argmin(margin)
     return float(margin[worst]), float(crossover[worst])
+

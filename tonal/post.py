@@ -28,6 +28,10 @@ VDD = "v(vdd)"
 VOUT_TARGET = 0.600
 SETTLE_BAND = 5e-3
 BEFORE = 50e-6
+SUPPLY_GOOD = 1.08 - 1e-3
+WINDOW = 0.030
+CC_OVER_CL = 10.0 / 50.0
+DIP_START = 1.0e-3
 
 
 # ------------------------------------------------------------------------------
@@ -41,6 +45,12 @@ def emit(name, value):
 def transient(path):
     table = measure.read_table(path, ["time", VOUT, RELEASE, VDD])
     return table["time"], table[VOUT], table[RELEASE] / table[VDD]
+
+
+def supply_transient(path):
+    table = measure.read_table(path, ["time", VOUT, RELEASE, VDD])
+    return (table["time"], table[VOUT], table[VDD],
+            table[RELEASE] / table[VDD])
 
 
 def window(t, values, t_start, t_stop):
@@ -159,13 +169,37 @@ def iq(folder):
 
 
 def startup(folder):
-    times, peaks = [], []
+    """Locked time from the 10 us ramps, own figures from every ramp."""
+    fast, peaks, after_supply = [], [], []
     for path in records(folder, "startup_*.txt"):
-        t, vout, tail_on = transient(path)
-        times.append(measure.time_to_regulation(t, vout))
+        t, vout, vdd, tail_on = supply_transient(path)
+        if "_10u_" in path.name:
+            fast.append(measure.time_to_regulation(t, vout))
+        supply_good = measure.first_crossing(t, vdd, SUPPLY_GOOD)
+        after_supply.append(measure.time_to_regulation(
+            t, vout, tolerance=WINDOW, t_start=supply_good))
         peaks.append(measure.peak(t, vout))
         settled(t, vout, tail_on, t[-1] - 200e-6, t[-1])
-    emit("t_reg_us", 1e6 * max(times))
+    if not fast:
+        raise MeasureError(f"no 10 us ramp record in {folder}")
+    emit("t_reg_us", 1e6 * max(fast))
+    emit("t_supply_us", 1e6 * max(after_supply))
+    emit("vout_peak", max(peaks))
+
+
+def brownout(folder):
+    """Peak and recovery after each dip, timed from the returning supply."""
+    peaks, returns = [], []
+    for path in records(folder, "brownout_*.txt"):
+        t, vout, vdd, tail_on = supply_transient(path)
+        settled(t, vout, tail_on, DIP_START - BEFORE, DIP_START)
+        supply_back = measure.first_crossing(t, vdd, SUPPLY_GOOD,
+                                             t_start=DIP_START)
+        returns.append(measure.time_to_regulation(t, vout,
+                                                  t_start=supply_back))
+        peaks.append(measure.peak(t, vout))
+        settled(t, vout, tail_on, t[-1] - 200e-6, t[-1])
+    emit("t_return_us", 1e6 * max(returns))
     emit("vout_peak", max(peaks))
 
 
@@ -183,14 +217,18 @@ def loop(folder):
         margins[key] = min(margins.get(key, (np.inf, 0.0)), (pm, fc))
 
     locked = [(False, 40), (False, 100), (True, 500), (True, 5000)]
-    missing = [key for key in locked + [(True, 100)] if key not in margins]
+    below = {"pm_edge_deg": (True, 100), "pm_hi40_deg": (True, 40),
+             "pm_noload_deg": (False, 0)}
+    missing = [key for key in locked + list(below.values())
+               if key not in margins]
     if missing:
         raise MeasureError(f"loop gain missing for {missing}")
     for key in locked:
         pm, fc = margins[key]
         emit("pm_deg", pm)
         emit("fc_khz", fc / 1e3)
-    emit("pm_edge_deg", margins[(True, 100)][0])
+    for name, key in below.items():
+        emit(name, margins[key][0])
 
 
 def psrr(folder):
@@ -206,30 +244,30 @@ def psrr(folder):
 
 
 def openloop(folder):
-    caps = measure.read_point(folder / "openloop_caps.txt",
-                              ["c_load", "c_miller"])
-    c_load, c_miller = caps["c_load"], caps["c_miller"]
-    for sel, suffix in (("1", "lo"), ("0", "hi")):
-        names = ["vo", "release", "supply", "gm2", "id2", "cgg2", "gm1", "id1",
-                 "gds1", "cdd1", "gm3", "id3", "gds4", "cdd4", "beta"]
-        p = measure.read_point(folder / f"openloop_op_{sel}.txt", names)
-        measure.require_alive(p["vo"], p["release"] / p["supply"])
+    """Crossover over output pole, and the two stage gains at 1 Hz.
 
-        # gate node: pass gate, drains of the output pair and mirror, wiring
-        c_gate = abs(p["cgg2"]) + abs(p["cdd1"]) + abs(p["cdd4"]) + 20e-15
-        p2 = p["gm2"] / (c_load + c_gate + c_gate * c_load / c_miller)
-        wc = p["beta"] * p["gm1"] / c_miller
-        emit(f"gm2_{suffix}_us", 1e6 * p["gm2"])
-        emit(f"p2_{suffix}_krad", p2 / 1e3)
-        emit(f"wc_{suffix}_krad", wc / 1e3)
-        emit(f"wc_over_p2_{suffix}", wc / p2)
-        emit(f"ea_gain_{suffix}_db",
-             20 * np.log10(p["gm1"] / (abs(p["gds1"]) + abs(p["gds4"]))))
-        emit(f"gmid_pair_{suffix}", p["gm1"] / abs(p["id1"]))
-        emit(f"gmid_mirror_{suffix}", p["gm3"] / abs(p["id3"]))
-        emit(f"c_gate_{suffix}_ff", 1e15 * c_gate)
-    emit("c_load_pf", 1e12 * c_load)
-    emit("c_miller_pf", 1e12 * c_miller)
+    Between the load pole and the Miller zero the output stage falls as
+    gm2 / (w (C_L + Cc)), and p2 is close to gm2 / C_L, so at the crossover
+    wc / p2 = 1 / ((1 + Cc / C_L) |v(vout) / v(gate)|).
+    """
+    columns = [VOUT, "v(xcore.release)", VDD, "v(iset)", "v(range_hi)"]
+    for sel, suffix in (("1", "lo"), ("0", "hi")):
+        point = measure.read_point(folder / f"openloop_op_{sel}.txt", columns)
+        measure.require_alive(point[VOUT],
+                              point["v(xcore.release)"] / point[VDD])
+        gain = measure.read_table(folder / f"openloop_{sel}.txt",
+                                  ["frequency", "lg_re", "lg_im", "ea_mag",
+                                   "stage_mag"])
+        f = gain["frequency"]
+        _, fc = measure.phase_margin(f, gain["lg_re"], gain["lg_im"])
+        stage_at_fc = np.interp(np.log10(fc), np.log10(f),
+                                gain["stage_mag"])
+        ratio = 1 / ((1 + CC_OVER_CL) * stage_at_fc)
+        emit(f"fc_{suffix}_khz", fc / 1e3)
+        emit(f"p2_{suffix}_khz", fc / ratio / 1e3)
+        emit(f"wc_over_p2_{suffix}", ratio)
+        emit(f"ea_gain_{suffix}_db", 20 * np.log10(gain["ea_mag"][0]))
+        emit(f"stage_gain_{suffix}_db", 20 * np.log10(gain["stage_mag"][0]))
 
 
 BENCHES = {
@@ -241,6 +279,7 @@ BENCHES = {
     "range": range_change,
     "iq": iq,
     "startup": startup,
+    "brownout": brownout,
     "loop": loop,
     "psrr": psrr,
     "openloop": openloop,

@@ -20,6 +20,7 @@ C {lab_pin.sym} -100 -30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} -100 0 0 0 {name=l4 lab=range_hi}
 C {lab_pin.sym} -100 30 0 0 {name=l5 lab=bal}
 C {lab_pin.sym} 100 0 0 1 {name=l6 lab=tail}
+C {lab_pin.sym} 100 30 0 1 {name=l46 lab=gate}
 C {tonal_ea.sym} 400 0 0 0 {name=xea}
 C {lab_pin.sym} 400 -80 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 400 80 0 0 {name=l8 lab=vss}
@@ -48,33 +49,69 @@ C {lab_pin.sym} -20 500 0 0 {name=l25 lab=rsense}
 C {lab_pin.sym} 20 530 0 1 {name=l26 lab=rsense}
 C {lab_pin.sym} 20 500 0 1 {name=l27 lab=vdd}
 T {diode of the release mirror, 1u/4u, same size as MRC} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MRC l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MRC l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 280 500 0 0 {name=l29 lab=rsense}
 C {lab_pin.sym} 320 530 0 1 {name=l30 lab=release}
 C {lab_pin.sym} 320 500 0 1 {name=l31 lab=vdd}
-T {mirror lifts release to vdd once the tail runs} 340 530 0 0 0.2 0.2 {}
+T {mirror lifts release to vdd once the tail runs, a third of MRD for a 200 us hold} 340 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MRP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l32 lab=release}
 C {lab_pin.sym} 280 700 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 320 730 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 320 700 0 1 {name=l35 lab=vss}
 T {off-state leak holds release low with no tail current, short L leaks least} 340 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 580 500 0 0 {name=l37 lab=release}
 C {lab_pin.sym} 620 530 0 1 {name=l38 lab=gate}
 C {lab_pin.sym} 620 500 0 1 {name=l39 lab=vdd}
-T {gate pull-up until the tail runs, minimum size for low leakage} 640 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CREL model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+T {gate pull-up until the tail runs, 1u to drag the gate up with a 10 us supply edge} 640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CREL model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l44 lab=release}
 C {lab_pin.sym} 300 930 0 0 {name=l45 lab=vss}
-T {0.5 pF on release: about 100 us at 4 nA, so the gate is held until the supply ramp is over} 320 930 0 0 0.2 0.2 {}
-C {capa.sym} 1100 0 0 0 {name=CWG m=1 value=20f}
-C {lab_pin.sym} 1100 -30 0 0 {name=l40 lab=gate}
-C {lab_pin.sym} 1100 30 0 0 {name=l41 lab=vss}
-T {wire load estimate, gate} 1120 30 0 0 0.2 0.2 {}
-C {capa.sym} 1300 0 0 0 {name=CWO m=1 value=50f}
-C {lab_pin.sym} 1300 -30 0 0 {name=l42 lab=vout}
-C {lab_pin.sym} 1300 30 0 0 {name=l43 lab=vss}
-T {wire load estimate, vout} 1320 30 0 0 0.2 0.2 {}
+T {1 pF on release: the hold outlasts the supply ramp} 320 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MV1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 880 500 0 0 {name=l48 lab=sv1}
+C {lab_pin.sym} 920 530 0 1 {name=l49 lab=sv1}
+C {lab_pin.sym} 920 500 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MV2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l51 lab=sv1}
+C {lab_pin.sym} 880 600 0 0 {name=l52 lab=tap}
+C {lab_pin.sym} 920 630 0 1 {name=l53 lab=tap}
+C {lab_pin.sym} 920 600 0 1 {name=l54 lab=sv1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MV3 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 670 0 1 {name=l55 lab=tap}
+C {lab_pin.sym} 880 700 0 0 {name=l56 lab=sv3}
+C {lab_pin.sym} 920 730 0 1 {name=l57 lab=sv3}
+C {lab_pin.sym} 920 700 0 1 {name=l58 lab=tap}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=MV4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 770 0 1 {name=l59 lab=sv3}
+C {lab_pin.sym} 880 800 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 920 830 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 920 800 0 1 {name=l62 lab=sv3}
+T {four equal diodes in their own wells: tap = vdd / 2 at any corner} 940 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MCA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l64 lab=tap}
+C {lab_pin.sym} 1220 630 0 1 {name=l65 lab=ctail}
+C {lab_pin.sym} 1220 600 0 1 {name=l66 lab=vss}
+T {4 x MCB: trips near vdd = 0.95 V, leaves MCB under 1 nA at 1.08 V} 1240 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MCB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=l67 lab=release}
+C {lab_pin.sym} 1480 600 0 0 {name=l68 lab=vref}
+C {lab_pin.sym} 1520 630 0 1 {name=l69 lab=ctail}
+C {lab_pin.sym} 1520 600 0 1 {name=l70 lab=vss}
+T {holds release down while vdd / 2 is below vref, so a dip re-arms the hold} 1540 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MCT1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l71 lab=ctail}
+C {lab_pin.sym} 1180 800 0 0 {name=l72 lab=ib}
+C {lab_pin.sym} 1220 830 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 1220 800 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MCT2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l75 lab=ctail}
+C {lab_pin.sym} 1180 900 0 0 {name=l76 lab=ib}
+C {lab_pin.sym} 1220 930 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1220 900 0 1 {name=l78 lab=vss}
+T {two units, 8 nA: six times MRC, to discharge release within a dip} 1240 930 0 0 0.2 0.2 {}

@@ -6,13 +6,15 @@ S {}
 E {}
 T {tonal_tail.sch  range-switched tail mirror} -200 -420 0 0 0.4 0.4 {}
 T {units W=1u L=10u, one diode at ib (4 nA)} -200 -370 0 0 0.25 0.25 {}
-T {low range 3 units (12 nA), high range 25 units (100 nA)} -200 -340 0 0 0.25 0.25 {}
+T {low range 3 units (12 nA), high range 25 units (100 nA) at 0.5 uA and above} -200 -340 0 0 0.25 0.25 {}
+T {below 0.5 uA the high units follow the pass current, so both ranges cross alike} -200 -310 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -240 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 -200 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=ib}
 C {ipin.sym} -300 -120 0 0 {name=p4 lab=range_hi}
 C {iopin.sym} -300 -80 0 1 {name=p5 lab=tail}
 C {iopin.sym} -300 -40 0 1 {name=p6 lab=bal}
+C {ipin.sym} -300 0 0 0 {name=p7 lab=gate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MD l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -26,23 +28,23 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 T {always on, low-range tail} 240 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MHI[21:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=hi}
+C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 420 30 0 1 {name=l11 lab=hs}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-T {switched in for the high range} 440 30 0 0 0.2 0.2 {}
+T {high range, switched at the source so the drains stay on tail} 440 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MSR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} 420 -230 0 1 {name=l13 lab=ha}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=range_on}
-C {lab_pin.sym} 420 -170 0 1 {name=l15 lab=hi}
+C {lab_pin.sym} 420 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 -200 0 1 {name=l16 lab=vss}
-T {range switch, short L for its 0.5 V Vth, under 0.4 nA off at ff_hot} 440 -170 0 0 0.2 0.2 {}
+T {range switch at the foot, short L for its 0.5 V Vth} 440 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MSB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -230 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 720 -230 0 1 {name=l17 lab=hs}
 C {lab_pin.sym} 680 -200 0 0 {name=l18 lab=boost}
-C {lab_pin.sym} 720 -170 0 1 {name=l19 lab=hi}
+C {lab_pin.sym} 720 -170 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 720 -200 0 1 {name=l20 lab=vss}
-T {start-up boost switch, as MSR} 740 -170 0 0 0.2 0.2 {}
+T {start-up boost switch, bypasses the pass-current limit} 740 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l21 lab=range_b}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=range_hi}
@@ -87,3 +89,32 @@ C {lab_pin.sym} 980 -300 0 0 {name=l50 lab=bal}
 C {lab_pin.sym} 1020 -270 0 1 {name=l51 lab=boost}
 C {lab_pin.sym} 1020 -300 0 1 {name=l52 lab=vdd}
 T {boost while bal is low, minimum size as the driver} 1040 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MAS l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l53 lab=hs}
+C {lab_pin.sym} 380 300 0 0 {name=l54 lab=ad}
+C {lab_pin.sym} 420 330 0 1 {name=l55 lab=ha}
+C {lab_pin.sym} 420 300 0 1 {name=l56 lab=vss}
+T {30 x MAD, short L so it is off at zero gate voltage even at ff_hot} 440 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MPR l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 270 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 680 300 0 0 {name=l58 lab=gate}
+C {lab_pin.sym} 720 330 0 1 {name=l59 lab=ad}
+C {lab_pin.sym} 720 300 0 1 {name=l60 lab=vdd}
+T {pass replica, 1/100 of 40u/1u} 740 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l61 lab=ad}
+C {lab_pin.sym} 980 300 0 0 {name=l62 lab=ad}
+C {lab_pin.sym} 1020 330 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l64 lab=vss}
+T {replica diode} 1040 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MAB1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 1 {name=l65 lab=ad}
+C {lab_pin.sym} 1280 300 0 0 {name=l66 lab=ib}
+C {lab_pin.sym} 1320 330 0 1 {name=l67 lab=abl}
+C {lab_pin.sym} 1320 300 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MAB2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l69 lab=abl}
+C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=ib}
+C {lab_pin.sym} 1320 430 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1320 400 0 1 {name=l72 lab=vss}
+T {~2 nA bleed: no adaptive tail below about 200 nA of pass current} 1340 430 0 0 0.2 0.2 {}
