@@ -6,7 +6,8 @@ SHELL    := /bin/bash
 CONFIG   := signoff/tonal.toml
 CELLS    := tonal_bias tonal_core tonal_divider tonal_cout
 BENCHES  := regulate accuracy line load_lo load_hi range iq loop startup \
-            bias_start psrr openloop
+            brownout bias_start psrr openloop
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYMBOLS  := $(wildcard xschem/*.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -14,9 +15,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
             --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory'
 
-.PHONY: all netlists benches test clean
+.PHONY: all netlists layout plots benches crossings test clean
 
-all: benches
+all: layout benches
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -35,10 +36,32 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+# Magic goes on after a script error and still exits 0, so the log is searched
+# and the GDS must be new.
+
+MAGIC    := PDK=ihp-sg13g2 magic -dnull -noconsole \
+            -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/tonal_core
+
+layout:
+	@mkdir -p build/layout
+	@rm -f $(CORE_GDS).gds $(CORE_GDS)_mended.gds
+	$(MAGIC) layout/tonal_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -i "error" build/layout/magic.log
+	@test -s $(CORE_GDS).gds || { echo "Magic wrote no $(CORE_GDS).gds"; exit 1; }
+	python3 layout/mend_rhigh.py $(CORE_GDS).gds $(CORE_GDS)_mended.gds tonal_core
+	python3 layout/check_rules.py $(CORE_GDS)_mended.gds tonal_core
+
+plots: layout
+	python3 layout/plot_core.py $(CORE_GDS)_mended.gds tonal_core doc/tonal_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Benches at tt, one at a time
 # ------------------------------------------------------------------------------
 
-benches: $(NETLISTS)
+benches: $(NETLISTS) layout
 	@mkdir -p build
 	@rm -f build/results_tt.md
 	@for bench in $(BENCHES); do \
@@ -51,12 +74,21 @@ benches: $(NETLISTS)
 	@cat build/results_tt.md
 
 # ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+crossings: $(NETLISTS) layout
+	python3 -m tonal.crossings 4
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: $(NETLISTS)
+test: $(NETLISTS) layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -127,3 +127,115 @@ failed depended on the element order. The simulator options are now
 corner and sample of the sign-off run. A shunt resistance to ground also
 cleared the failures but was not used, because a 1 pA shunt is comparable
 to the leakage that holds the reference's start-up nodes.
+
+2. Repairs of the first circuit
+===============================
+
+Figures in this section come from ``signoff sim`` on the schematic, one
+bench at one corner, unless a note says otherwise.
+
+2.1 Output overshoot on slow ramps and supply dips
+--------------------------------------------------
+
+With a 0.5 ms supply ramp the output peaked at 0.80 V, and after a dip to
+0.5 V it peaked at 0.87 V (``startup`` and ``brownout`` at tt). The release
+node was timed from the tail current alone, so the hold let go in the middle
+of a slow ramp, and a dip to 0.5 V never discharged it. During the dip the
+amplifier pulled the gate down to 0.26 V, and the returning supply then drove
+the pass device hard. The hold is now tied to the supply level. Four equal
+PMOS diodes, each in its own well, divide ``vdd`` by two at any corner, and a
+comparator against ``vref`` holds the release node down while ``vdd`` is
+below about 0.95 V. The release timer was lengthened to about 200 us (1 pF
+charged by a third of the sensing unit's current) so that ramps up to about
+1 ms end before the loop takes the gate. The worst peak over ramps of 10 us
+to 5 ms is now 0.614 V and the worst dip peak 0.600 V, at every corner.
+
+2.2 A second boost for a rising gate
+------------------------------------
+
+A detector that compared a replica of the output-side pair current with a
+share of the mirror current was tried, so that the boost would also fire
+while the gate must rise. With a CMOS inverter behind it, the detector node
+sat at 0.6 V in regulation and the inverter drew 5.8 uA. With a threshold of
+1.6 between the two currents it cut the start-up peak at tt, but at ff_hot it
+toggled in regulation and the tail limit-cycled, and a run stalled in time
+steps. The detector was removed; the longer hold of note 2.1 covers the same
+ramps without a loop of its own.
+
+2.3 Threshold-referenced supply detector
+----------------------------------------
+
+The first detector compared two stacked PMOS diodes and an NMOS threshold
+with a tail unit. Its trip point on a 2 ms ramp was 0.64 V at ff_hot, 1.03 V
+at tt with three diodes, and above 1.08 V at ss_cold, so no stack fitted both
+the 0.5 V dip and the 1.08 V supply. The ratio divider of note 2.1 trips at
+1.000 to 1.008 V at the three corners.
+
+2.4 Divider tap pulled down by gate leakage
+-------------------------------------------
+
+With 0.5u/20u divider diodes and an 8u/2u comparator input, the tap sat at
+0.43 V instead of 0.54 V at ss_cold and 1.08 V, and the hold never released
+in a DC sweep. The diodes carry only picoamperes there, and the gate current
+of the 16 um2 input device was comparable. The diodes are now 1u/10u and the
+comparator input 2u/1u, and the tap reads 0.531 V at ss_cold.
+
+2.5 Comparator residue against the release current
+---------------------------------------------------
+
+At 1.08 V the tap is only 40 mV above ``vref``, so the comparator's ``vref``
+side still carried a share of its tail that matched the weakened release
+current. The ``tap`` device is four times as wide as the ``vref`` device,
+which moves the trip point to about 0.95 V and leaves that side under 7 % of
+its 8 nA tail at ss_cold. The 8 nA tail also discharges the 1 pF release node
+within a 100 us dip.
+
+2.6 Operating point left the hold unsettled
+-------------------------------------------
+
+In the high range at 5 uA and ss_cold, the DC operating point failed to
+converge and ngspice fell back to its transient operating point, which runs
+for 10 us by default. The 200 us hold had not released by then, so the loop
+bench found the output at 0.07 V. Small changes to unrelated devices made
+the DC solution converge or fail, so the circuit was not changed for it. The
+sign-off configuration sets ``optran 1 1 1 1u 5m 0``, so a fallback operating
+point is the state that the circuit reaches 5 ms after power-up.
+
+2.7 High range below its minimum load
+-------------------------------------
+
+A high-range tail proportional to the pass current put the crossover at
+26 degrees at 40 nA and tt, because the always-on units add to it. A bleed
+of two stacked tail units now takes the first 2 nA of the 1/100 pass
+replica, so the high range carries the low-range tail below about 200 nA of
+pass current and reaches its full 100 nA near 500 nA. The limiting device was
+first 15u/2u and leaked 69 nA with its gate at 0 V at ff_hot, which left
+20 degrees at 40 nA. It is now 9u/0.13u with a 0.3u/0.13u diode, and the
+high range keeps 41.6 degrees at 40 nA and 52.0 degrees at 100 nA at every
+corner (``loop`` on the schematic).
+
+2.8 Range switch charge sharing
+-------------------------------
+
+The switched units' common drain sat at 0 V while the switch was open, so
+closing it shared charge with the tail node and stopped the simulator. The
+switch now sits at the units' sources, whose drains stay on the tail node,
+and the open source node floats up to the tail voltage. ``range``,
+``regulate``, ``load_lo`` and ``brownout`` then ran at all four corners
+with only ``method=gear reltol=1e-4``. ``startup`` still stopped with
+"timestep too small" at node ``vref`` at ff_hot and ff_wcs during the 10 us
+ramp, and with ``abstol=1e-14`` alone at every corner, so the tolerances of
+note 1.11 stay for the power-up transients.
+
+2.9 Open-loop figures on the extracted core
+-------------------------------------------
+
+The open-loop bench read device operating points, which the extracted core
+renumbers. It now breaks the loop at ``fb`` as the loop bench does and reads
+only ports and the labelled ``gate`` net. The output stage gain
+``v(vout)/v(gate)`` falls as gm2 / (w (C_L + Cc)) between the load pole and
+the Miller zero, so the ratio of crossover to output pole is taken as
+1 / ((1 + Cc / C_L) |v(vout)/v(gate)|) at the measured crossover. Because
+the measured crossover lies below the asymptotic one, this ratio reads lower
+than the hand estimate of the first circuit (0.46 against 0.55 in the low
+range at tt).

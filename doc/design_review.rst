@@ -74,7 +74,8 @@ the check that covers it.
      - Serious
      - ``iq`` prints the step from low to high range.
      - Own row ``iq_step`` (at least 50 nA) and the planted fault
-       ``range_switch_open``.
+       ``range_switch_inverted`` (the range switch driven by the wrong phase,
+       in the schematic and the layout alike).
    * - R6
      - A range change at 100 nA runs the high range below its design load,
        with 22 to 33 degrees, which must not be judged as a locked load.
@@ -105,3 +106,88 @@ the check that covers it.
        none and with 20 pF, and print the worse figure. A copy of the loop
        bench with 50 pF, run once on the schematic, gave 48.6 degrees at tt
        and 42.4 degrees at ff_hot, so the case held.
+   * - R7
+     - tt, low range, 40 nA: supply ramps of 0.3, 0.5 and 1 ms peak at
+       0.73, 0.80 and 0.69 V, because the timed hold lets go mid-ramp and
+       the amplifier raises the gate at only I_tail / Cc.
+     - Serious
+     - The hold is tied to the supply level: a comparator holds the
+       release node down while vdd / 2, from four equal PMOS diodes, is
+       below ``vref``, and the release timer is about 200 us.
+     - ``startup`` with ramps of 10 us to 5 ms in both ranges at every
+       corner, own rows ``startup_peak`` (at most 0.66 V) and
+       ``startup_supply`` (in the window within 1 ms of vdd reaching
+       1.08 V).
+   * - R8
+     - A dip to 0.5 V for 100 us returns with the output at 0.87 to 0.92 V,
+       because the hold is re-armed only by a full collapse.
+     - Serious
+     - The supply-level comparator of R7 discharges the release node in
+       any dip below about 0.95 V, so the pull-up holds the gate at vdd as
+       the supply returns.
+     - ``brownout``: dips to 0.5 V and 0 V in both ranges at every corner,
+       own rows ``brownout_peak`` (at most 0.66 V) and ``brownout_return``
+       (regulation within 1 ms of vdd returning to 1.08 V).
+   * - R9
+     - High range at 40 nA: 10.7 degrees at ff_hot; at 100 nA, 21.6 degrees.
+     - Serious
+     - The 22 high-range units pass through a limiter that follows a 1/100
+       replica of the pass current less a 2 nA bleed, so below about 200 nA
+       of pass current the high range has the low range's tail.
+     - ``loop`` prints ``pm_hi40_deg`` and ``pm_edge_deg``, held by the own
+       rows ``pm_hi40`` and ``pm_edge`` (at least 30 degrees) at every
+       corner; ``loop_ratio_hi`` at 500 nA.
+   * - R10
+     - ff with wcs passives (1.32 V, 70 C) holds the least margin, 46.8
+       degrees with 20 pF outside.
+     - Moderate
+     - That crossing is the fourth corner ``ff_wcs`` of
+       ``signoff/tonal.toml``.
+     - Every row of ``signoff run signoff/tonal.toml`` at ``ff_wcs``.
+   * - R11
+     - The open-loop bench instantiates ``tonal_miller`` and reads device
+       operating points, which the extracted core does not hold.
+     - Serious
+     - ``openloop`` breaks the loop at ``fb`` and reads only ports and the
+       labelled ``gate`` net.
+     - ``loop_ratio`` and ``loop_ratio_hi`` on the extracted core in
+       ``signoff run signoff/tonal.toml``.
+   * - R12
+     - The model cannot take its parameters from the extracted core, and
+       its agreement row cannot tell a wrong model.
+     - Serious
+     - Not built yet: the model is later work in this project and stays on
+       ``signoff/pending``.
+     - None yet.
+   * - R13
+     - The core schematic holds ideal wire loads that LVS refuses, and the
+       output capacitor's 8,317 um2 units break MIM.g.
+     - Serious
+     - The core schematic has no wire loads, Cc is two 3,329 um2 devices,
+       and ``tonal_cout`` is six 74.5 um squares (5,550 um2 each).
+     - ``signoff run signoff/tonal_core.toml`` (drc, lvs) and the regulator
+       runs with the extracted core.
+   * - R14
+     - Low range with no load outside: 26 degrees at ss and 70 C with
+       20 pF.
+     - Moderate
+     - The pin table states the minimum load of each range.
+     - ``loop`` prints ``pm_noload_deg``, reported by the stretch row
+       ``pm_noload``.
+   * - R15
+     - Range changes with 100 ns select edges stop the simulator, because
+       the open switch leaves the units' node at 0 V.
+     - Moderate
+     - The range and boost switches sit at the units' sources, whose drains
+       stay on the tail node.
+     - ``range`` with 100 ns select edges at every corner; it also runs
+       without the tightened tolerances (design note 2.8).
+   * - R16
+     - The kit's deck flags LU.b only for an N+ area with no part within
+       20 um of a tie, and M1.e and Mx.e only for a wide line beside a
+       narrow one.
+     - Serious
+     - The layout meets both rules by construction, and
+       ``layout/check_rules.py`` measures them in full.
+     - ``make layout`` runs the rule script on the drawn core;
+       ``tests/test_check_rules.py`` holds the cases the deck passes.

@@ -89,19 +89,19 @@ C {lab_pin.sym} 980 -300 0 0 {name=l50 lab=bal}
 C {lab_pin.sym} 1020 -270 0 1 {name=l51 lab=boost}
 C {lab_pin.sym} 1020 -300 0 1 {name=l52 lab=vdd}
 T {boost while bal is low, minimum size as the driver} 1040 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MAS l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MAS l=0.25u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l53 lab=hs}
 C {lab_pin.sym} 380 300 0 0 {name=l54 lab=ad}
 C {lab_pin.sym} 420 330 0 1 {name=l55 lab=ha}
 C {lab_pin.sym} 420 300 0 1 {name=l56 lab=vss}
-T {30 x MAD, short L so it is off at zero gate voltage even at ff_hot} 440 330 0 0 0.2 0.2 {}
+T {30 x MAD, L=0.25u: little leakage at zero gate voltage, and a DC loop that stays negative at ff}  440 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MPR l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 680 300 0 0 {name=l58 lab=gate}
 C {lab_pin.sym} 720 330 0 1 {name=l59 lab=ad}
 C {lab_pin.sym} 720 300 0 1 {name=l60 lab=vdd}
 T {pass replica, 1/100 of 40u/1u} 740 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MAD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MAD l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l61 lab=ad}
 C {lab_pin.sym} 980 300 0 0 {name=l62 lab=ad}
 C {lab_pin.sym} 1020 330 0 1 {name=l63 lab=vss}

@@ -1,0 +1,780 @@
+# ==============================================================================
+# tonal_core.tcl           TONAL core layout, drawn with the kit generators
+# ==============================================================================
+
+# The first box command must be this one, or the first gencell is lost.
+box values 0 0 0 0
+set top tonal_core
+load $top
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Vias from metal FROM up to metal TO, one cut each. Metals between get a pad
+# of 0.39 um, which keeps them above the minimum area and below wide metal.
+proc via {x y from to} {
+    for {set metal [expr {$from + 1}]} {$metal < $to} {incr metal} {
+        rect m$metal [expr {$x - 0.195}] [expr {$y - 0.195}] \
+                     [expr {$x + 0.195}] [expr {$y + 0.195}]
+    }
+    for {set cut $from} {$cut < $to} {incr cut} {
+        rect via$cut [expr {$x - 0.145}] [expr {$y - 0.145}] \
+                     [expr {$x + 0.145}] [expr {$y + 0.145}]
+    }
+}
+
+# TopVia1 on a Metal5 landing; TopMetal1 encloses it by 0.61 um on every side
+proc topvia {x y} {
+    rect m6   [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# substrate or n-well tie
+proc tie {kind x1 x2 y} {
+    set diffusion [expr {$kind eq "psub" ? "psd" : "nsd"}]
+    set contact   [expr {$kind eq "psub" ? "psc" : "nsc"}]
+    rect m1         $x1                [expr {$y - 0.15}] $x2                [expr {$y + 0.15}]
+    rect $diffusion [expr {$x1 + 0.1}] [expr {$y - 0.18}] [expr {$x2 - 0.1}] [expr {$y + 0.18}]
+    rect $contact   [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+}
+
+# Magic places a new cell by its bounding box, so the box of the child is read
+# back to put the device's own origin on (x, y). Leading upsidedown or sideways
+# flips it first.
+proc device {name x y generator args} {
+    global top
+    set flips {}
+    while {[lindex $args 0] in {upsidedown sideways}} {
+        lappend flips [lindex $args 0]
+        set args [lrange $args 1 end]
+    }
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    load [instance list celldef $name]
+    select top cell
+    lassign [box values] llx lly urx ury
+    load $top
+    select cell $name
+    set dx [expr {-$llx}]
+    set dy [expr {-$lly}]
+    foreach flip $flips {
+        $flip
+        if {$flip eq "upsidedown"} {set dy $ury} else {set dx $urx}
+    }
+    move to [expr {$x - $dx}] [expr {$y - $dy}]
+}
+
+proc label_on {net layer x y {kind label}} {
+    box values $x $y $x $y
+    label $net c $layer
+    if {$kind eq "port"} {
+        select area label
+        port make
+    }
+}
+
+# Metal2 stub to a track
+proc stub {x y ytrack} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $ytrack)}] [expr {$x + 0.1}] [expr {max($y, $ytrack)}]
+    via $x $ytrack 2 3
+}
+
+# Gate of a device with a short channel: the pad is too narrow for a via, so
+# Metal1 rises and steps right over the source side
+proc small_gate {x pad_top} {
+    rect m1 [expr {$x - 0.13}] [expr {$pad_top - 0.16}] [expr {$x + 0.13}] [expr {$pad_top + 0.5}]
+    rect m1 [expr {$x - 0.13}] [expr {$pad_top + 0.21}] [expr {$x + 0.545}] [expr {$pad_top + 0.5}]
+    via [expr {$x + 0.4}] [expr {$pad_top + 0.355}] 1 2
+    return [list [expr {$x + 0.4}] [expr {$pad_top + 0.355}]]
+}
+
+# gate via over a long pad
+proc wide_gate {x pad_top} {
+    rect m1 [expr {$x - 0.15}] [expr {$pad_top - 0.16}] [expr {$x + 0.15}] [expr {$pad_top + 0.5}]
+    via $x [expr {$pad_top + 0.355}] 1 2
+    return [list $x [expr {$pad_top + 0.355}]]
+}
+
+# Single-finger device, Activ bottom on y_activ, drain on the left strip. Returns
+# the drain x, a point inside the drain Metal2, the source Metal1 x range and
+# bottom, and the top of the gate pad. Devices under 0.3 um wide get 0.3 um
+# of Activ at the contacts, so their strips sit wider and lower.
+proc mos {name x y_activ type w l args} {
+    global nmos pmos
+    set narrow       [expr {$w < 0.3}]
+    set span         [expr {$narrow ? 0.3 : $w}]
+    set shift        [expr {$narrow ? -0.04 : 0.0}]
+    set out          [expr {$narrow ? 0.03 : 0.0}]
+    set activ_bottom [expr {-$span / 2.0 - 0.095 + $shift}]
+    set y            [expr {$y_activ - $activ_bottom}]
+    device $name $x $y {*}[set $type] w $w l $l {*}$args
+    set half    [expr {$l / 2.0}]
+    set drain_x [expr {$x - $half - 0.19 - $out}]
+    # a narrow drain strip is below the Metal1 minimum area on its own
+    if {$w < 0.5} {
+        rect m1 [expr {$drain_x - 0.15}] [expr {$y_activ - 0.13}] \
+                [expr {$drain_x + 0.15}] [expr {$y_activ + 0.17}]
+    }
+    return [dict create drain_x $drain_x drain_y [expr {$y_activ + 0.1}] \
+        source_left [expr {$x + $half + 0.06 + $out}] source_right [expr {$x + $half + 0.32 + $out}] \
+        source_bottom [expr {$y_activ + 0.07}] pad_top [expr {$y + $span / 2.0 - 0.095 + $shift + 0.3}]]
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Bands from the bottom: amplifier (y 0 to 10.5), tail units and switch row
+# (10.5 to 35), output devices and the Miller block (35 to 122.5). Ground and
+# supply rise on Metal1 spines at the left and right edges, long nets on
+# Metal4 trunks beside them.
+
+set vss_x   0.55                 ;# Metal1 spines
+set vdd_x   127.45
+set vref_x  1.5                  ;# Metal4 trunks
+set tail_x  2.5
+set hs_x    3.5
+set gate_x  124.5
+set bal_x   91.0                 ;# bal rises beside the mirror, far from gate
+
+# sizes from the schematic that the placement below follows: w l (fingers)
+array set size {
+    mas  {1.5 0.25 6}
+    mad  {0.3 0.25}
+    msr  {0.3 0.13}
+    msb  {0.3 0.13}
+    inv  {0.15 0.13}
+    mpr  {0.4 1}
+    mv   {1 10}
+    mcb  {0.5 1}
+    mca  {2 1}
+    mrp  {0.15 0.13}
+    mrc  {1 12}
+    mrd  {1 4}
+    mpu  {1 0.13}
+    crel 25.8
+}
+
+set nmos {sg13_lv_nmos topc 1 botc 0 viagate 0}
+set pmos {sg13_lv_pmos topc 1 botc 0 viagate 0}
+set bare {viasrc 0 viadrn 0}
+
+# ==============================================================================
+# Amplifier band
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Input quad: M1A M2A M2B M1B over M2A M1A M1B M2B
+# ------------------------------------------------------------------------------
+# Each row is one four-finger device whose strips read D S D S D, so both
+# sides share the sources. Row 1 takes vfb on its outer fingers, row 2 on
+# its inner ones; vref meets both rows on one bar between them.
+
+set x_quad       14.0
+set y_quad1      3.6
+set y_quad2      7.7
+set x_gate_riser 23.5            ;# Metal3 risers between quad and mirror
+set x_mir_riser  24.5
+set x_vfb        4.5
+
+device quad1 $x_quad $y_quad1 sg13_lv_nmos w 2.5 l 2 nf 4 {*}$bare viagate 0
+device quad2 $x_quad $y_quad2 sg13_lv_nmos w 2.5 l 2 nf 4 {*}$bare viagate 0
+
+# strips: net and strap height for each row
+set strips {-4.76 -2.38 0 2.38 4.76}
+set row1 {mir tail gate tail mir}
+set row2 {gate tail mir tail gate}
+array set strap1 {mir -0.7 tail 0 gate 0.7}
+array set strap2 {gate -0.7 tail 0 mir 0.7}
+foreach offset $strips net1 $row1 net2 $row2 {
+    set x [expr {$x_quad + $offset}]
+    foreach y [list [expr {$y_quad1 + $strap1($net1)}] [expr {$y_quad2 + $strap2($net2)}]] {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    }
+}
+
+# straps
+hwire m2 [expr {$y_quad1 - 0.7}] [expr {$x_quad - 4.89}] [expr {$x_mir_riser + 0.145}]
+hwire m2 $y_quad1                [expr {$tail_x - 0.145}] [expr {$x_quad + 2.51}]
+hwire m2 [expr {$y_quad1 + 0.7}] [expr {$x_quad - 0.13}] [expr {$x_gate_riser + 0.145}]
+hwire m2 [expr {$y_quad2 - 0.7}] [expr {$x_quad - 4.89}] [expr {$x_gate_riser + 0.145}]
+hwire m2 $y_quad2                [expr {$tail_x - 0.145}] [expr {$x_quad + 2.51}]
+hwire m2 [expr {$y_quad2 + 0.7}] [expr {$x_quad - 0.13}] [expr {$x_mir_riser + 0.145}]
+via $tail_x $y_quad1 2 4
+via $tail_x $y_quad2 2 4
+foreach y [list [expr {$y_quad1 - 0.7}] [expr {$y_quad2 + 0.7}]] { via $x_mir_riser $y 2 3 }
+foreach y [list [expr {$y_quad1 + 0.7}] [expr {$y_quad2 - 0.7}]] { via $x_gate_riser $y 2 3 }
+
+# vref: inner fingers of row 1 from above, outer fingers of row 2 from below
+set y_vref [expr {$y_quad1 + 2.05}]
+rect m1 [expr {$x_quad - 0.3}] [expr {$y_quad1 + 1.39}] [expr {$x_quad + 0.3}] [expr {$y_quad1 + 1.55}]
+rect m1 [expr {$x_quad - 0.15}] [expr {$y_quad1 + 1.39}] [expr {$x_quad + 0.15}] [expr {$y_vref + 0.145}]
+via $x_quad $y_vref 1 2
+foreach dx {-3.57 3.57} {
+    set x [expr {$x_quad + $dx}]
+    rect m1 [expr {$x - 0.15}] [expr {$y_vref - 0.145}] [expr {$x + 0.15}] [expr {$y_quad2 - 1.39}]
+    via $x $y_vref 1 2
+}
+hwire m2 $y_vref [expr {$vref_x - 0.145}] [expr {$x_quad + 3.72}]
+via $vref_x $y_vref 2 4
+
+# vfb: outer fingers of row 1 from below, inner fingers of row 2 from above
+set y_vfb1 [expr {$y_quad1 - 2.05}]
+set y_vfb2 [expr {$y_quad2 + 2.05}]
+foreach dx {-3.57 3.57} {
+    set x [expr {$x_quad + $dx}]
+    rect m1 [expr {$x - 0.15}] [expr {$y_vfb1 - 0.145}] [expr {$x + 0.15}] [expr {$y_quad1 - 1.39}]
+    via $x $y_vfb1 1 2
+}
+rect m1 [expr {$x_quad - 0.3}] [expr {$y_quad2 + 1.39}] [expr {$x_quad + 0.3}] [expr {$y_quad2 + 1.55}]
+rect m1 [expr {$x_quad - 0.15}] [expr {$y_quad2 + 1.39}] [expr {$x_quad + 0.15}] [expr {$y_vfb2 + 0.145}]
+via $x_quad $y_vfb2 1 2
+hwire m2 $y_vfb1 [expr {$x_vfb - 0.145}] [expr {$x_quad + 3.72}]
+hwire m2 $y_vfb2 [expr {$x_vfb - 0.145}] [expr {$x_quad + 0.145}]
+via $x_vfb $y_vfb1 2 3
+via $x_vfb $y_vfb2 2 3
+vwire m3 $x_vfb $y_vfb1 $y_vfb2
+
+# end dummies, every terminal on the substrate rails below and above
+set rail_quad1 [expr {$y_quad1 - 2.6}]
+set rail_quad2 [expr {$y_quad2 + 2.6}]
+tie psub $vss_x [expr {$x_quad + 8.95}] $rail_quad1
+tie psub $vss_x [expr {$x_quad + 8.95}] $rail_quad2
+foreach side {-1 1} {
+    set x_dummy [expr {$x_quad + 6.75 * $side}]
+    set name [expr {$side < 0 ? "qdl" : "qdr"}]
+    device ${name}1 $x_dummy [expr {$y_quad1 + 0.095}] {*}$nmos w 2.5 l 2 {*}$bare
+    device ${name}2 $x_dummy [expr {$y_quad2 - 0.095}] sg13_lv_nmos upsidedown \
+        w 2.5 l 2 topc 1 botc 0 viagate 0 {*}$bare
+    set outer  [expr {$x_dummy + 1.9 * $side}]
+    set column [expr {$x_dummy + 1.75 * $side}]
+    foreach dx {-1.19 1.19} {
+        vwire m1 [expr {$x_dummy + $dx}] $rail_quad1 [expr {$y_quad1 - 1.0}] 0.26
+        vwire m1 [expr {$x_dummy + $dx}] [expr {$y_quad2 + 1.0}] $rail_quad2 0.26
+    }
+    rect m1 [expr {min($outer, $x_dummy - 0.98)}] [expr {$y_quad1 + 1.39}] \
+            [expr {max($outer, $x_dummy + 0.98)}] [expr {$y_quad1 + 1.69}]
+    vwire m1 $column $rail_quad1 [expr {$y_quad1 + 1.69}]
+    rect m1 [expr {min($outer, $x_dummy - 0.98)}] [expr {$y_quad2 - 1.69}] \
+            [expr {max($outer, $x_dummy + 0.98)}] [expr {$y_quad2 - 1.39}]
+    vwire m1 $column [expr {$y_quad2 - 1.69}] $rail_quad2
+}
+
+# ------------------------------------------------------------------------------
+# Mirror row: M3 M4 M5 interdigitated, one n-well
+# ------------------------------------------------------------------------------
+# Fourteen fingers with sources on the odd strips; the end fingers are
+# dummies. Drain groups read M3 M4 M5 M5 M4 M3 from left to right.
+
+set x_mirror     57.5
+set y_mirror     5.7
+set y_mirror_tap [expr {$y_mirror - 1.97}]
+device mirror $x_mirror $y_mirror {*}$pmos w 2.5 l 4 nf 14 {*}$bare
+
+rect nwell [expr {$x_mirror - 31.7}] [expr {$y_mirror - 2.45}] \
+           [expr {$x_mirror + 31.7}] [expr {$y_mirror + 1.5}]
+tie ntap [expr {$x_mirror - 31.4}] [expr {$x_mirror + 31.4}] $y_mirror_tap
+hwire m1 $y_mirror_tap [expr {$x_mirror + 31.4}] [expr {$vdd_x + 0.15}]
+
+# mir runs between gate and bal
+array set mirror_strap {gate 0.605 mir -0.095 bal -0.795}
+set drains {2 mir 4 gate 6 bal 8 bal 10 gate 12 mir}
+for {set k 0} {$k <= 14} {incr k} {
+    set x [expr {$x_mirror - 30.66 + 4.38 * $k}]
+    if {[dict exists $drains $k]} {
+        set y [expr {$y_mirror + $mirror_strap([dict get $drains $k])}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    } else {
+        vwire m1 $x $y_mirror_tap [expr {$y_mirror - 1.0}] 0.26
+    }
+}
+set strip2  [expr {$x_mirror - 30.66 + 4.38 * 2}]
+set strip6  [expr {$x_mirror - 30.66 + 4.38 * 6}]
+set strip12 [expr {$x_mirror - 30.66 + 4.38 * 12}]
+hwire m2 [expr {$y_mirror + 0.605}] [expr {$x_gate_riser - 0.145}] [expr {$gate_x + 0.145}]
+hwire m2 [expr {$y_mirror - 0.095}] [expr {$x_mir_riser - 0.145}] [expr {$strip12 + 0.13}]
+hwire m2 [expr {$y_mirror - 0.795}] [expr {$strip6 - 0.13}] [expr {$bal_x + 0.145}]
+via $x_gate_riser [expr {$y_mirror + 0.605}] 2 3
+via $x_mir_riser [expr {$y_mirror - 0.095}] 2 3
+via $gate_x [expr {$y_mirror + 0.605}] 2 4
+via $bal_x  [expr {$y_mirror - 0.795}] 2 4
+vwire m3 $x_mir_riser [expr {$y_quad1 - 0.7}] [expr {$y_quad2 + 0.7}]
+vwire m3 $x_gate_riser [expr {$y_quad1 + 0.7}] [expr {$y_quad2 - 0.7}]
+
+# shared gate bar, tied to the M3 drains; dummy gates go to the tap rail
+set finger1  [expr {$x_mirror - 28.47 + 4.38}]
+set finger12 [expr {$x_mirror - 28.47 + 4.38 * 12}]
+rect m1 [expr {$finger1 - 1.98}]  [expr {$y_mirror + 1.295}] \
+        [expr {$finger12 + 1.98}] [expr {$y_mirror + 1.595}]
+foreach x [list $strip2 $strip12] {
+    rect m1 [expr {$x - 0.13}] [expr {$y_mirror + 1.0}] [expr {$x + 0.13}] [expr {$y_mirror + 1.4}]
+}
+set strip0  [expr {$x_mirror - 30.66}]
+set strip14 [expr {$x_mirror + 30.66}]
+rect m1 [expr {$strip0 - 0.75}] [expr {$y_mirror + 1.295}] \
+        [expr {$strip0 + 4.17}] [expr {$y_mirror + 1.595}]
+vwire m1 [expr {$strip0 - 0.6}] $y_mirror_tap [expr {$y_mirror + 1.595}]
+rect m1 [expr {$strip14 - 4.17}] [expr {$y_mirror + 1.295}] \
+        [expr {$strip14 + 0.75}] [expr {$y_mirror + 1.595}]
+vwire m1 [expr {$strip14 + 0.6}] $y_mirror_tap [expr {$y_mirror + 1.595}]
+
+# ==============================================================================
+# Tail band
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Unit rows
+# ------------------------------------------------------------------------------
+# 1u/10u units at one pitch, all in one orientation: drain on the left strip,
+# source on the right, a dummy at each end of a row. Each row has its
+# substrate tie under it and its gate bar (ib) over it; drains and sources
+# reach Metal3 tracks under the row.
+#   H  tail, hs        L  tail, vss       D  ib diode        B1 B2  bal, bsink
+#   A1 A2  ad, abl     R  rsense          C  ctail
+
+set x_units 12.0
+set pitch   11.6
+set ib_x    17.8
+
+# row origin, units, and the depth of each track under the origin
+set rows {
+    12.8 {H H H H H H H H}  {tail 1.0 hs 2.0}
+    15.8 {H H H L D L H H}  {tail 1.0 hs 2.0}
+    18.8 {H H H H L H H H}  {tail 1.0 hs 2.0}
+    22.8 {B1 B2 A1 A2 H H}  {tail 1.0 bal 1.7 hs 2.4 ad 3.1}
+    25.8 {R C C}            {rsense 1.0 ctail 1.7}
+}
+# drain and source of each kind; vss goes down to the tie on Metal1
+array set terminal {
+    H {tail hs}  L {tail vss}  D {ib vss}  B1 {bal bsink}  B2 {bsink vss}
+    A1 {ad abl}  A2 {abl vss}  R {rsense vss}  C {ctail vss}
+}
+# where each track ends: Metal4 trunk or riser
+array set riser [list tail $tail_x hs $hs_x bal $bal_x ad 45.0 rsense 49.0 ctail 47.5]
+
+set track_ys [dict create]
+foreach {y units depths} $rows {
+    array unset track
+    foreach {net depth} $depths {
+        set track($net) [expr {$y - $depth}]
+        dict lappend track_ys $net $track($net)
+    }
+    set rail [expr {$y - 1.27}]
+    set last [expr {[llength $units] + 1}]
+    tie psub $vss_x [expr {$x_units + 9 * $pitch + 5.9}] $rail
+
+    # dummies
+    foreach column [list 0 $last] side {-1 1} {
+        set x [expr {$x_units + $column * $pitch}]
+        device dummy_[format %.0f [expr {$y * 10}]]_$column $x $y {*}$nmos w 1 l 10 {*}$bare
+        vwire m1 [expr {$x - 5.19}] $rail [expr {$y - 0.4}] 0.26
+        vwire m1 [expr {$x + 5.19}] $rail [expr {$y - 0.4}] 0.26
+        rect m1 [expr {min($x + 5.9 * $side, $x - 4.98)}] [expr {$y + 0.545}] \
+                [expr {max($x + 5.9 * $side, $x + 4.98)}] [expr {$y + 0.845}]
+        vwire m1 [expr {$x + 5.75 * $side}] $rail [expr {$y + 0.845}]
+    }
+
+    # units
+    set reach [dict create]
+    for {set column 1} {$column < $last} {incr column} {
+        set x [expr {$x_units + $column * $pitch}]
+        set kind [lindex $units [expr {$column - 1}]]
+        device unit_[format %.0f [expr {$y * 10}]]_$column $x $y {*}$nmos w 1 l 10
+        lassign $terminal($kind) drain source
+        foreach net [list $drain $source] x_strip [list [expr {$x - 5.19}] [expr {$x + 5.19}]] {
+            switch $net {
+                vss { vwire m1 $x_strip $rail [expr {$y - 0.4}] }
+                ib  { vwire m1 $x_strip [expr {$y + 0.3}] [expr {$y + 0.845}] }
+                bsink - abl {}
+                default {
+                    stub $x_strip [expr {$y - 0.5}] $track($net)
+                    dict lappend reach $net $x_strip
+                }
+            }
+        }
+        if {$kind in {B1 A1}} {
+            rect m1 [expr {$x + 5.04}] [expr {$y - 0.25}] [expr {$x + $pitch - 5.04}] [expr {$y + 0.05}]
+        }
+    }
+
+    # gate bar, tracks
+    rect m1 [expr {$ib_x - 0.3}] [expr {$y + 0.545}] \
+            [expr {$x_units + ($last - 1) * $pitch + 4.98}] [expr {$y + 0.845}]
+    via $ib_x [expr {$y + 0.695}] 1 2
+    dict for {net x_list} $reach {
+        lappend x_list $riser($net)
+        set x_list [lsort -real $x_list]
+        hwire m3 $track($net) [expr {[lindex $x_list 0] - 0.145}] [expr {[lindex $x_list end] + 0.145}]
+        via $riser($net) $track($net) 3 4
+    }
+}
+vwire m2 $ib_x [expr {[lindex $rows 0] + 0.55}] [expr {[lindex $rows end-2] + 0.84}]
+
+# ------------------------------------------------------------------------------
+# Switches, inverters and adaptive bias
+# ------------------------------------------------------------------------------
+# One row over the units, every Activ bottom on one line, placed left to right
+# from their sizes. Sources go down to the ties on Metal1; drains and gates
+# rise to the tracks over the row.
+
+set y_switch_rail 27.15
+set y_activ       27.8
+set gap           1.2
+
+# gate and bal run on the outer tracks, four tracks apart
+set switch_tracks {
+    hs 30.3  gate 30.3  ha 31.0  range_hi 31.0  ad 31.7  range_on 32.4  boost 33.1
+    range_b 33.8  bal 34.5
+}
+set switch_reach [dict create]
+
+# MAS: an even number of fingers, strips hs ha hs ... hs
+lassign $size(mas) w l fingers
+set step  [expr {$l + 0.38}]
+set span  [expr {$fingers / 2.0 * $step}]
+set x_mas [expr {6.0 + $span + 0.15}]
+device mas $x_mas [expr {$y_activ + $w / 2.0 + 0.095}] {*}$nmos w $w l $l nf $fingers
+for {set k 0} {$k <= $fingers} {incr k} {
+    set x [expr {$x_mas - $span + $step * $k}]
+    set net [expr {$k % 2 ? "ha" : "hs"}]
+    stub $x [expr {$y_activ + $w / 2.0}] [dict get $switch_tracks $net]
+    dict lappend switch_reach $net $x
+}
+set pad_top [expr {$y_activ + $w + 0.3}]
+set x_gate  [expr {$x_mas + $span + 0.57}]
+rect m1 [expr {$x_mas - $span + $step / 2.0 - max($l / 2.0 - 0.02, 0.13)}] [expr {$pad_top - 0.16}] \
+        [expr {$x_gate + 0.145}] [expr {$pad_top + 0.14}]
+via $x_gate [expr {$pad_top - 0.01}] 1 2
+stub $x_gate [expr {$pad_top - 0.01}] [dict get $switch_tracks ad]
+dict lappend switch_reach ad $x_gate
+
+# name type size drain-net gate-net; the pmos share one well on vdd
+set small {
+    mad  nmos mad ad       ad
+    msr  nmos msr ha       range_on
+    msb  nmos msb hs       boost
+    mi1n nmos inv range_b  range_hi
+    mi2n nmos inv range_on range_b
+    mbn  nmos inv boost    bal
+    mi1p pmos inv range_b  range_hi
+    mi2p pmos inv range_on range_b
+    mbp  pmos inv boost    bal
+    mpr  pmos mpr ad       gate
+}
+set edge [expr {$x_gate + 0.145 + $gap}]
+foreach {name type kind drain gate} $small {
+    lassign $size($kind) w l
+    set half [expr {$l / 2.0 + 0.34 + ($w < 0.3 ? 0.03 : 0.0)}]
+    if {$type eq "pmos" && ![info exists well_left]} {
+        set well_left [expr {$edge + 0.3}]
+        set edge [expr {$well_left + 0.61}]
+    }
+    set x [expr {$edge + $half}]
+    set pins [mos $name $x $y_activ $type $w $l viasrc 0]
+    rect m1 [dict get $pins source_left]  [expr {$y_switch_rail - 0.1}] \
+            [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
+    stub [dict get $pins drain_x] [dict get $pins drain_y] [dict get $switch_tracks $drain]
+    dict lappend switch_reach $drain [dict get $pins drain_x]
+    if {$l >= 1} {
+        lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
+    } else {
+        lassign [small_gate $x [dict get $pins pad_top]] x_gate y_gate
+    }
+    stub $x_gate $y_gate [dict get $switch_tracks $gate]
+    dict lappend switch_reach $gate $x_gate
+    set edge [expr {max($x + $half, $x_gate + 0.145) + $gap}]
+}
+set well_right [expr {$edge - $gap + 0.61}]
+tie psub $vss_x [expr {$well_left - 0.8}] $y_switch_rail
+rect nwell $well_left 26.67 $well_right 28.6
+tie ntap [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] $y_switch_rail
+hwire m1 $y_switch_rail [expr {$well_right - 0.3}] [expr {$vdd_x + 0.15}]
+
+# tracks over the row
+dict lappend switch_reach hs   $hs_x
+dict lappend switch_reach ad   $riser(ad)
+dict lappend switch_reach gate $gate_x
+dict lappend switch_reach bal  $bal_x
+dict for {net x_list} $switch_reach {
+    set x_list [lsort -real $x_list]
+    hwire m3 [dict get $switch_tracks $net] \
+        [expr {[lindex $x_list 0] - 0.145}] [expr {[lindex $x_list end] + 0.145}]
+}
+via $hs_x      [dict get $switch_tracks hs]   3 4
+via $riser(ad) [dict get $switch_tracks ad]   3 4
+via $gate_x    [dict get $switch_tracks gate] 3 4
+via $bal_x     [dict get $switch_tracks bal]  3 4
+
+# ==============================================================================
+# Output band
+# ==============================================================================
+
+set y_out_rail  35.2
+set y_out_activ [expr {$y_out_rail + 0.75}]
+set output_tracks {vref 53.0 release 53.7 rsense 54.4 ctail 55.1 gate 55.8}
+set output_reach [dict create]
+
+# ------------------------------------------------------------------------------
+# Release capacitor
+# ------------------------------------------------------------------------------
+# Its top plate comes down through TopVia1 just right of the bottom plate.
+
+set plate     [expr {$size(crel) / 2.0 + 0.6}]
+set x_crel    [expr {6.25 + $plate}]
+set x_landing [expr {$x_crel + $plate + 1.15}]
+set crel_top  [expr {$y_out_activ + 2 * $plate}]
+device crel $x_crel [expr {$y_out_activ + $plate}] cap_cmim w $size(crel) l $size(crel)
+rect m5 0.3 [expr {$y_out_rail + 1.2}] 6.5 [expr {$y_out_rail + 1.8}]
+via 0.6 [expr {$y_out_rail + 1.5}] 1 5
+set y_release [dict get $output_tracks release]
+rect m6 [expr {$x_crel + $plate - 1.75}] [expr {$y_release - 0.82}] \
+        [expr {$x_landing + 0.82}]       [expr {$y_release + 0.82}]
+via $x_landing $y_release 3 5
+topvia $x_landing $y_release
+dict lappend output_reach release $x_landing
+
+# ------------------------------------------------------------------------------
+# Supply detector: MV1 to MV4, each in its own well
+# ------------------------------------------------------------------------------
+# Alternate devices are mirrored, so each drain sits over the next source and
+# one Metal2 riser joins them.
+
+lassign $size(mv) w l
+set half [expr {$l / 2.0}]
+set x_mv [expr {$x_landing + 1.2 + $half + 1.0}]
+set y_mv {50.8 46.4 42.0 37.6}
+foreach name {mv1 mv2 mv3 mv4} y $y_mv flip {{} sideways {} sideways} {
+    device $name $x_mv $y sg13_lv_pmos {*}$flip w $w l $l topc 1 botc 0 viagate 0 viasrc 0
+    rect nwell [expr {$x_mv - $half - 1.0}] [expr {$y - 1.75}] \
+               [expr {$x_mv + $half + 1.0}] [expr {$y + 0.75}]
+    tie ntap [expr {$x_mv - $half - 0.5}] [expr {$x_mv + $half + 0.5}] [expr {$y - 1.27}]
+    set side [expr {$flip eq "" ? -1 : 1}]
+    set drain_x  [expr {$x_mv + ($half + 0.19) * $side}]
+    set source_x [expr {$x_mv - ($half + 0.19) * $side}]
+    vwire m1 $source_x [expr {$y - 1.35}] [expr {$y - 0.4}] 0.26
+    # diode
+    set pad_end [expr {$x_mv + ($half - 0.02) * $side}]
+    set inner   [expr {$pad_end - 0.28 * $side}]
+    rect m1 [expr {min($drain_x + 0.145 * $side, $inner)}] [expr {$y + 0.85}] \
+            [expr {max($drain_x + 0.145 * $side, $inner)}] [expr {$y + 1.145}]
+    rect m1 [expr {min($pad_end, $inner)}] [expr {$y + 0.545}] \
+            [expr {max($pad_end, $inner)}] [expr {$y + 1.145}]
+    via $drain_x [expr {$y + 1.0}] 1 2
+    vwire m2 $drain_x $y [expr {$y + 1.145}] 0.2
+}
+set x_left  [expr {$x_mv - $half - 0.19}]
+set x_right [expr {$x_mv + $half + 0.19}]
+foreach upper [lrange $y_mv 0 2] lower [lrange $y_mv 1 3] x [list $x_left $x_right $x_left] {
+    vwire m2 $x [expr {$lower - 1.27}] $upper 0.2
+    via $x [expr {$lower - 1.27}] 1 2
+}
+vwire m2 $x_right [expr {$y_out_rail + 0.15}] [lindex $y_mv 3] 0.2
+via $x_right [expr {$y_out_rail + 0.15}] 1 2
+set y_vdd_line [expr {[lindex $y_mv 0] - 1.27}]
+hwire m1 $y_vdd_line [expr {$x_mv + $half + 0.5}] [expr {$vdd_x + 0.15}]
+set y_tap 44.0
+via $x_right $y_tap 2 3
+
+# ------------------------------------------------------------------------------
+# Detector pair, release pull-down
+# ------------------------------------------------------------------------------
+
+set edge [expr {$x_mv + $half + 1.0 + 1.5}]
+
+# MCB: release vref ctail
+lassign $size(mcb) w l
+set x [expr {$edge + $l / 2.0 + 0.34}]
+set pins [mos mcb $x $y_out_activ nmos $w $l]
+set source_x [expr {$x + $l / 2.0 + 0.19}]
+stub [dict get $pins drain_x] [dict get $pins drain_y] $y_release
+stub $source_x [dict get $pins drain_y] [dict get $output_tracks ctail]
+lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
+stub $x_gate $y_gate [dict get $output_tracks vref]
+dict lappend output_reach release [dict get $pins drain_x]
+dict lappend output_reach ctail $source_x
+dict lappend output_reach vref $x_gate
+set edge [expr {$source_x + 0.15 + $gap}]
+
+# MCA: vdd tap ctail, gate on a Metal3 line from the detector
+lassign $size(mca) w l
+set x [expr {$edge + $l / 2.0 + 0.34}]
+set pins [mos mca $x $y_out_activ nmos $w $l]
+set source_x [expr {$x + $l / 2.0 + 0.19}]
+vwire m2 [dict get $pins drain_x] [dict get $pins drain_y] $y_vdd_line 0.2
+via [dict get $pins drain_x] $y_vdd_line 1 2
+stub $source_x [dict get $pins drain_y] [dict get $output_tracks ctail]
+dict lappend output_reach ctail $source_x
+set pad_top [dict get $pins pad_top]
+rect m1 [expr {$x - 0.15}] [expr {$pad_top - 0.16}] [expr {$x + 0.15}] [expr {$pad_top + 0.5}]
+via $x [expr {$pad_top + 0.355}] 1 3
+vwire m3 $x [expr {$pad_top + 0.21}] [expr {$y_tap + 0.15}]
+hwire m3 $y_tap [expr {$x_right - 0.145}] [expr {$x + 0.15}]
+set edge [expr {$source_x + 0.15 + $gap}]
+
+# MRP: release vss vss, gate down to the tie beside its source
+lassign $size(mrp) w l
+set x [expr {$edge + $l / 2.0 + 0.37}]
+set pins [mos mrp $x $y_out_activ nmos $w $l viasrc 0]
+rect m1 [dict get $pins source_left]  [expr {$y_out_rail + 0.1}] \
+        [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
+set pad_top [dict get $pins pad_top]
+set x_column [expr {[dict get $pins source_right] + 0.285}]
+rect m1 [expr {$x - 0.13}] [expr {$pad_top - 0.16}] [expr {$x_column + 0.3}] [expr {$pad_top + 0.14}]
+rect m1 $x_column [expr {$y_out_rail + 0.1}] [expr {$x_column + 0.3}] [expr {$pad_top + 0.14}]
+stub [dict get $pins drain_x] [dict get $pins drain_y] $y_release
+dict lappend output_reach release [dict get $pins drain_x]
+set tie_end [expr {$x_column + 0.6}]
+tie psub $vss_x $tie_end [expr {$y_out_rail + 0.15}]
+
+# ------------------------------------------------------------------------------
+# Release mirror, pull-up and pass device, one n-well on vdd
+# ------------------------------------------------------------------------------
+
+set well_left [expr {$tie_end + 1.1}]
+set edge [expr {$well_left + 0.66}]
+# name size drain-net gate-net
+foreach {name kind drain gate} {
+    mrc mrc release rsense
+    mrd mrd rsense  rsense
+    mpu mpu gate    release
+} {
+    lassign $size($kind) w l
+    set x [expr {$edge + $l / 2.0 + 0.34}]
+    set pins [mos $name $x $y_out_activ pmos $w $l viasrc 0]
+    rect m1 [dict get $pins source_left]  [expr {$y_out_rail + 0.1}] \
+            [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
+    stub [dict get $pins drain_x] [dict get $pins drain_y] [dict get $output_tracks $drain]
+    dict lappend output_reach $drain [dict get $pins drain_x]
+    if {$l >= 1} {
+        lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
+    } else {
+        lassign [small_gate $x [dict get $pins pad_top]] x_gate y_gate
+    }
+    stub $x_gate $y_gate [dict get $output_tracks $gate]
+    dict lappend output_reach $gate $x_gate
+    set edge [expr {max($x + $l / 2.0 + 0.34, $x_gate + 0.145) + $gap}]
+}
+
+# MP: four fingers of 10u; drains to the Cc bottom plate, sources to the rail
+set x_pass [expr {$edge + 2.91}]
+set y [expr {$y_out_activ + 5.095}]
+device pass $x_pass $y {*}$pmos w 10 l 1 nf 4 viasrc 0
+foreach dx {-1.38 1.38} {
+    vwire m1 [expr {$x_pass + $dx}] [expr {$y_out_rail + 0.1}] [expr {$y - 4.9}] 0.26
+}
+set y_drain [expr {$y + 7.755}]
+foreach dx {-2.76 0 2.76} {
+    vwire m2 [expr {$x_pass + $dx}] [expr {$y + 4.7}] [expr {$y_drain + 0.15}] 0.2
+}
+hwire m2 $y_drain [expr {$x_pass - 2.86}] [expr {$x_pass + 2.86}]
+via $x_pass $y_drain 2 5
+set pad_top [expr {$y + 5.205}]
+rect m1 [expr {$x_pass - 2.55}] [expr {$pad_top - 0.16}] \
+        [expr {$x_pass + 3.75}] [expr {$pad_top + 0.14}]
+via [expr {$x_pass + 3.6}] [expr {$pad_top - 0.01}] 1 2
+stub [expr {$x_pass + 3.6}] [expr {$pad_top - 0.01}] [dict get $output_tracks gate]
+dict lappend output_reach gate [expr {$x_pass + 3.6}]
+
+set well_right [expr {$x_pass + 3.22 + 0.8}]
+tie ntap [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] [expr {$y_out_rail + 0.15}]
+hwire m1 [expr {$y_out_rail + 0.15}] [expr {$well_right - 0.3}] [expr {$vdd_x + 0.15}]
+rect nwell $well_left [expr {$y_out_rail - 0.3}] $well_right [expr {$y_out_activ + 10.45}]
+
+# ------------------------------------------------------------------------------
+# Miller network: Cc as one block of two plates, Rz beside it
+# ------------------------------------------------------------------------------
+
+set y_cc [expr {max($crel_top, [dict get $output_tracks gate] + 1.0) + 0.6 + 29.45}]
+device cc0 32.2 $y_cc cap_cmim w 57.7 l 57.7 wmax 60 lmax 60
+device cc1 92.9 $y_cc cap_cmim w 57.7 l 57.7 wmax 60 lmax 60
+rect m5 61.6 [expr {$y_cc - 29.45}] 63.5 [expr {$y_cc + 29.45}]
+rect m6 60.5 [expr {$y_cc - 5.0}] 64.6 [expr {$y_cc + 5.0}]
+vwire m5 $x_pass [expr {$y_drain - 0.2}] [expr {$y_cc - 29.15}] 0.6
+
+device rz1 123.6 $y_cc rhigh w 0.5 l 30 guard 0 bar 0
+device rz0 125.2 $y_cc rhigh w 0.5 l 30 guard 0 bar 0
+rect m2 123.42 [expr {$y_cc + 15.055}] 125.38 [expr {$y_cc + 15.425}]
+vwire m2 123.6 [dict get $output_tracks gate] [expr {$y_cc - 15.1}] 0.2
+via 123.6 [dict get $output_tracks gate] 2 3
+dict lappend output_reach gate 123.6
+set y_rc [expr {$y_cc - 17.35}]
+vwire m2 125.2 $y_rc [expr {$y_cc - 15.1}] 0.2
+via 125.2 $y_rc 2 5
+topvia 125.2 $y_rc
+rect m6 121.0 [expr {$y_rc - 0.82}] 126.02 [expr {$y_rc + 0.82}]
+
+# ------------------------------------------------------------------------------
+# Output tracks
+# ------------------------------------------------------------------------------
+
+dict lappend output_reach vref   $vref_x
+dict lappend output_reach gate   $gate_x
+dict lappend output_reach rsense $riser(rsense)
+dict lappend output_reach ctail  $riser(ctail)
+dict for {net x_list} $output_reach {
+    set x_list [lsort -real $x_list]
+    hwire m3 [dict get $output_tracks $net] \
+        [expr {[lindex $x_list 0] - 0.145}] [expr {[lindex $x_list end] + 0.145}]
+}
+via $vref_x        [dict get $output_tracks vref]   3 4
+via $gate_x        [dict get $output_tracks gate]   3 4
+via $riser(rsense) [dict get $output_tracks rsense] 3 4
+via $riser(ctail)  [dict get $output_tracks ctail]  3 4
+
+# ==============================================================================
+# Spines, trunks and labels
+# ==============================================================================
+
+vwire m1 $vss_x [expr {$rail_quad1 - 0.15}] [expr {$y_out_rail + 1.8}]
+vwire m1 $vdd_x $y_mirror_tap [expr {$y_vdd_line + 0.15}]
+vwire m4 $vref_x $y_vref [dict get $output_tracks vref]
+vwire m4 $tail_x $y_quad1 [tcl::mathfunc::max {*}[dict get $track_ys tail]]
+vwire m4 $hs_x   [tcl::mathfunc::min {*}[dict get $track_ys hs]] [dict get $switch_tracks hs]
+vwire m4 $gate_x [expr {$y_mirror + 0.605}] [dict get $output_tracks gate]
+vwire m4 $bal_x  [expr {$y_mirror - 0.795}] [dict get $switch_tracks bal]
+foreach net {ad rsense ctail} tracks [list $switch_tracks $output_tracks $output_tracks] {
+    vwire m4 $riser($net) [dict get $track_ys $net] [dict get $tracks $net]
+}
+
+label_on vdd      m1 $vdd_x 20.0 port
+label_on vss      m1 $vss_x 20.0 port
+label_on ib       m2 $ib_x 20.0 port
+label_on range_hi m3 [lindex [dict get $switch_reach range_hi] 0] [dict get $switch_tracks range_hi] port
+label_on vref     m4 $vref_x 30.0 port
+label_on vfb      m3 $x_vfb 5.0 port
+label_on vout     m5 62.55 $y_cc port
+
+label_on gate     m4 $gate_x 30.0
+label_on release  m3 [expr {$x_landing + 2.0}] $y_release
+label_on tail     m4 $tail_x 15.0
+label_on bal      m4 $bal_x 15.0
+label_on rsense   m4 $riser(rsense) 40.0
+label_on tap      m3 [expr {$x_right + 0.5}] $y_tap
+label_on hs       m4 $hs_x 20.0
+label_on ad       m4 $riser(ad) 25.0
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+file mkdir build/layout
+cd build/layout
+writeall force
+gds write $top.gds
+quit -noprompt
