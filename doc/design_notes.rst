@@ -135,7 +135,7 @@ Figures in this section come from ``signoff sim`` on the schematic, one
 bench at one corner, unless a note says otherwise.
 
 2.1 Output overshoot on slow ramps and supply dips
---------------------------------------------------
+==================================================
 
 With a 0.5 ms supply ramp the output peaked at 0.80 V, and after a dip to
 0.5 V it peaked at 0.87 V (``startup`` and ``brownout`` at tt). The release
@@ -147,11 +147,12 @@ PMOS diodes, each in its own well, divide ``vdd`` by two at any corner, and a
 comparator against ``vref`` holds the release node down while ``vdd`` is
 below about 0.95 V. The release timer was lengthened to about 200 us (1 pF
 charged by a third of the sensing unit's current) so that ramps up to about
-1 ms end before the loop takes the gate. The worst peak over ramps of 10 us
-to 5 ms is now 0.614 V and the worst dip peak 0.600 V, at every corner.
+1 ms end before the loop takes the gate. On the extracted core the worst
+peak over ramps of 10 us to 5 ms is 0.618 V (ff_hot) and the worst dip peak
+0.601 V (ss_cold), in the sign-off run of section 3.
 
 2.2 A second boost for a rising gate
-------------------------------------
+====================================
 
 A detector that compared a replica of the output-side pair current with a
 share of the mirror current was tried, so that the boost would also fire
@@ -163,7 +164,7 @@ steps. The detector was removed; the longer hold of note 2.1 covers the same
 ramps without a loop of its own.
 
 2.3 Threshold-referenced supply detector
-----------------------------------------
+========================================
 
 The first detector compared two stacked PMOS diodes and an NMOS threshold
 with a tail unit. Its trip point on a 2 ms ramp was 0.64 V at ff_hot, 1.03 V
@@ -172,7 +173,7 @@ the 0.5 V dip and the 1.08 V supply. The ratio divider of note 2.1 trips at
 1.000 to 1.008 V at the three corners.
 
 2.4 Divider tap pulled down by gate leakage
--------------------------------------------
+===========================================
 
 With 0.5u/20u divider diodes and an 8u/2u comparator input, the tap sat at
 0.43 V instead of 0.54 V at ss_cold and 1.08 V, and the hold never released
@@ -181,7 +182,7 @@ of the 16 um2 input device was comparable. The diodes are now 1u/10u and the
 comparator input 2u/1u, and the tap reads 0.531 V at ss_cold.
 
 2.5 Comparator residue against the release current
----------------------------------------------------
+==================================================
 
 At 1.08 V the tap is only 40 mV above ``vref``, so the comparator's ``vref``
 side still carried a share of its tail that matched the weakened release
@@ -191,7 +192,7 @@ its 8 nA tail at ss_cold. The 8 nA tail also discharges the 1 pF release node
 within a 100 us dip.
 
 2.6 Operating point left the hold unsettled
--------------------------------------------
+===========================================
 
 In the high range at 5 uA and ss_cold, the DC operating point failed to
 converge and ngspice fell back to its transient operating point, which runs
@@ -202,7 +203,7 @@ sign-off configuration sets ``optran 1 1 1 1u 5m 0``, so a fallback operating
 point is the state that the circuit reaches 5 ms after power-up.
 
 2.7 High range below its minimum load
--------------------------------------
+=====================================
 
 A high-range tail proportional to the pass current put the crossover at
 26 degrees at 40 nA and tt, because the always-on units add to it. A bleed
@@ -210,12 +211,12 @@ of two stacked tail units now takes the first 2 nA of the 1/100 pass
 replica, so the high range carries the low-range tail below about 200 nA of
 pass current and reaches its full 100 nA near 500 nA. The limiting device was
 first 15u/2u and leaked 69 nA with its gate at 0 V at ff_hot, which left
-20 degrees at 40 nA. It is now 9u/0.13u with a 0.3u/0.13u diode, and the
-high range keeps 41.6 degrees at 40 nA and 52.0 degrees at 100 nA at every
-corner (``loop`` on the schematic).
+20 degrees at 40 nA. Note 2.10 gives its final length. The high range now
+keeps 36.1 degrees at 40 nA (ff_wcs) and 46.8 degrees at 100 nA (ff_hot) on
+the extracted core (``loop`` in the sign-off run of section 3).
 
 2.8 Range switch charge sharing
--------------------------------
+===============================
 
 The switched units' common drain sat at 0 V while the switch was open, so
 closing it shared charge with the tail node and stopped the simulator. The
@@ -228,7 +229,7 @@ ramp, and with ``abstol=1e-14`` alone at every corner, so the tolerances of
 note 1.11 stay for the power-up transients.
 
 2.9 Open-loop figures on the extracted core
--------------------------------------------
+===========================================
 
 The open-loop bench read device operating points, which the extracted core
 renumbers. It now breaks the loop at ``fb`` as the loop bench does and reads
@@ -239,3 +240,30 @@ the Miller zero, so the ratio of crossover to output pole is taken as
 the measured crossover lies below the asymptotic one, this ratio reads lower
 than the hand estimate of the first circuit (0.46 against 0.55 in the low
 range at tt).
+
+2.10 Positive DC loop gain at the corner crossings
+==================================================
+
+With the limiting device at 9u/0.13u, the loop bench at ff, 70 C and 1.08 V
+found a loop gain of -5,600 at DC in the high range at 100 nA, so the phase
+started near -180 degrees and the margin could not be measured. At light
+load and ff the pass gate sits within about 20 mV of ``vdd``, the mirror
+output device leaves saturation, and the amplifier's output current then
+depends on its tail. The gate then moves the tail through the pass replica
+and the limiting device's leakage, and that local loop outgrew the main one.
+Two stacked 9u/0.13u devices moved the fault to ff_hot at 500 nA, and a
+9u/0.5u device removed it but leaked enough to leave 25.6 degrees at 40 nA
+at ff_hot. A 9u/0.25u device with a 0.3u/0.25u diode keeps every locked
+corner negative at DC. With the extracted core every crossing then met its
+rows (``doc/crossings.rst``), but the schematic still showed the positive DC
+gain at ff, 0 C and 1.32 V, so the margin against this loop is small and the
+case stays on ``signoff/pending``.
+
+3. Sign-off run of the drawn core
+=================================
+
+``signoff run signoff/tonal.toml`` on the extracted core met every locked row
+at the four corners apart from the model's row, which is not built. The
+benches warn that their operating points converged only through ngspice's
+transient fallback, which note 2.6 sets to 5 ms. ``signoff run
+signoff/tonal_core.toml`` passed DRC, LVS, extraction and its own row.

@@ -8,7 +8,10 @@ devices. The low range holds 40 to 100 nA, the high range 0.5 to 5 uA, from a
 The error amplifier is a single-stage NMOS pair with a PMOS mirror load, all
 in weak inversion, so its gain does not depend on its tail current. The range
 pin scales that tail, which keeps the Miller-compensated loop at a fixed
-fraction of the output pole in both ranges.
+fraction of the output pole in both ranges. Below its minimum load the high
+range follows the pass current, so it crosses like the low range. A hold
+keeps the pass gate at `vdd` until the supply is above about 0.95 V and for
+about 200 us after, which covers supply ramps of 10 us to 5 ms and dips.
 
 ## 1. Block diagram
 
@@ -16,13 +19,14 @@ fraction of the output pole in both ranges.
                      vdd to every block
 +------------+  ib  +--------------------- tonal_core ---------------------+
 | tonal_bias |----->| tonal_tail ----> tonal_ea ---- gate ----> tonal_pass  |--+--> vout
-| reference, |      |   ^     ^ boost   (vref, vfb)   |                     |  |
-| start-up   |      |   |     +------ bal ------+     +-- tonal_miller -----|--+
-+------------+      | range_hi                          (Rz, Cc)            |  |
-                    +-------------------------------------------------------+  |
-                              ^ vfb                                            |
-                              +---- fb ---- tonal_divider (5 M over 25 M) -----+
-                                            tonal_cout (50 pF) ----------------+
+| reference, |      |   ^  ^  ^ boost  (vref, vfb)   |                     |  |
+| start-up   |      |   |  |  +----- bal ------+     +-- tonal_miller -----|--+
++------------+      | range_hi, gate replica         (Rz, Cc)             |  |
+                    | hold: vdd/2 against vref, release timer, pull-up    |  |
+                    +-----------------------------------------------------+  |
+                              ^ vfb                                          |
+                              +---- fb ---- tonal_divider (5 M over 25 M) ---+
+                                            tonal_cout (50 pF) --------------+
 ```
 
 The macro has five pins, listed in the following table.
@@ -31,64 +35,112 @@ The macro has five pins, listed in the following table.
 |---|---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V | input supply |
 | `vss` | ground | 0 V | ground and substrate |
-| `vref` | input | 0.5 V | reference, loaded by a gate only |
+| `vref` | input | 0.5 V | reference, loaded by gates only |
 | `vout` | output | 0.600 V | regulated output, 50 pF on chip, at most 20 pF more outside |
 | `range_hi` | input | CMOS at `vdd` | 0 selects the low range, 1 the high range |
 
+The loads that the loop bench covers are given below. The low range is
+specified from 40 nA and is stable with no load outside, where its margin is
+reported only. The high range is specified from 0.5 uA, and it is held to at
+least 30 degrees down to 40 nA, so `range_hi` may rise before the active load
+starts.
+
+| Range | Specified load | Least load with a margin held by a row | Worst margin there |
+|---|---|---|---|
+| low | 40 to 100 nA | 40 nA (45 degrees) | 47.2 degrees, ff_wcs |
+| low | none outside | reported | 27.9 degrees, ss_cold |
+| high | 0.5 to 5 uA | 40 nA (30 degrees) | 36.1 degrees, ff_wcs |
+
 ## 2. Results
 
-The figures below come from `signoff run signoff/tonal.toml` on the
-schematic netlists of this commit (signoff 1.6c), at tt (1.2 V, 27 C),
-ss_cold (1.08 V, 0 C, wcs passives) and ff_hot (1.32 V, 70 C, bcs passives).
-Each is the worst over the corners unless the row is typical only. No layout
-is drawn yet, so no figure comes from an extracted netlist.
+The figures below come from `signoff run signoff/tonal.toml` of this commit
+(signoff 1.6c), with `tonal_core` drawn and extracted with its wiring
+capacitance, and the bias, divider and output capacitor from their
+schematics. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs
+passives), ff_hot (1.32 V, 70 C, bcs passives) and ff_wcs (1.32 V, 70 C,
+wcs passives); the accuracy rows use the three locked corners. Each figure is
+the worst over the corners unless the row is typical only.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output error, both ranges, min and max load | at most 30 mV | 2.59 mV | ss_cold | schematic |
-| Lowest output, mean - 3 sigma of 30 samples | at least 0.570 V | 0.591 V | ss_cold, 70 C, 1.08 V | schematic |
-| Highest output, mean + 3 sigma of 30 samples | at most 0.630 V | 0.607 V | ff_hot, 70 C, 1.08 V | schematic |
-| Line regulation, 1.08 to 1.32 V, 100 nA | at most 10 mV | 0.14 mV | ss_cold | schematic |
-| Low-range step deviation, 50 to 100 nA | at most 100 mV | 13.1 mV | ff_hot | schematic |
-| Low-range settling to 5 mV | at most 500 us | 119 us | ss_cold | schematic |
-| High-range step deviation, 2.5 to 5 uA | at most 100 mV | 5.7 mV | ss_cold | schematic |
-| Range change at 100 nA | at most 30 mV | 5.0 mV | ff_hot | schematic |
-| Quiescent current, low range | at most 150 nA | 53.2 nA | tt | schematic |
-| Quiescent current, high range | at most 500 nA | 155.9 nA | tt | schematic |
-| Phase margin at the four locked loads | at least 45 deg | 48.5 deg | ff_hot | schematic |
-| Time to regulation, 10 us supply ramp | at most 1000 us | 258 us | ss_cold | schematic |
+| Output error, both ranges, min and max load | at most 30 mV | 3.99 mV | ff_hot | extracted |
+| Lowest output, mean - 3 sigma of 30 samples | at least 0.570 V | 0.588 V | ff_hot, 70 C, 1.08 V | extracted |
+| Highest output, mean + 3 sigma of 30 samples | at most 0.630 V | 0.605 V | ss_cold, 70 C, 1.08 V | extracted |
+| Line regulation, 1.08 to 1.32 V, 100 nA | at most 10 mV | 2.23 mV | ff_hot | extracted |
+| Low-range step deviation, 50 to 100 nA | at most 100 mV | 14.4 mV | ff_wcs | extracted |
+| Low-range settling to 5 mV | at most 500 us | 120 us | ss_cold | extracted |
+| High-range step deviation, 2.5 to 5 uA | at most 100 mV | 6.1 mV | ss_cold | extracted |
+| Range change at 100 nA | at most 30 mV | 3.3 mV | ff_hot | extracted |
+| Quiescent current, low range | at most 150 nA | 67.1 nA | tt | extracted |
+| Quiescent current, high range | at most 500 nA | 127.4 nA | tt | extracted |
+| Phase margin at the four locked loads | at least 45 deg | 47.2 deg | ff_wcs | extracted |
+| Time to regulation, 10 us supply ramp | at most 1000 us | 514 us | ss_cold | extracted |
 | Reference start-up | at most 500 us | 85.5 us | ss_cold | schematic |
-| Supply rejection at 10 kHz (stretch) | at least 20 dB | 0.33 dB | ff_hot | schematic, missed |
+| Supply rejection at 10 kHz (stretch) | at least 20 dB | 0.50 dB | ff_hot | extracted, missed |
 | Model line agreement | at most 1 | not built | | |
 | Output noise (stretch) | at most 100 uV | not built | | |
+| Core area (reported) | none | 15,487 um2 | | drawn core |
+
+The project's own rows were met in the same run.
+
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| Quiescent step, low to high range | at least 50 nA | 56.2 nA | ss_cold |
+| Low-range quiescent current, every corner | at most 150 nA | 132.9 nA | ff_hot |
+| Crossover over output pole, low range, 40 nA | at most 0.87 | 0.65 | ff_wcs |
+| Crossover over output pole, high range, 500 nA | at most 0.87 | 0.36 | ff_wcs |
+| Output peak, supply ramps of 10 us to 5 ms | at most 0.66 V | 0.618 V | ff_hot |
+| Regulation after vdd reaches 1.08 V | at most 1000 us | 383 us | ss_cold |
+| Output peak through a dip to 0.5 V or 0 V | at most 0.66 V | 0.601 V | ss_cold |
+| Regulation after vdd returns to 1.08 V | at most 1000 us | 459 us | ss_cold |
+| Phase margin, high range at 100 nA | at least 30 deg | 46.8 deg | ff_hot |
+| Phase margin, high range at 40 nA | at least 30 deg | 36.1 deg | ff_wcs |
 
 The loop, load-step, range and start-up figures are the worse of two runs,
 with no capacitance outside the macro and with 20 pF. The verdict of that run
-is SIGNOFF OPEN: every failing item is on `signoff/pending`, which also lists
-the parts not built yet.
+is SIGNOFF OPEN: the only failing item is the model's row, which is on
+`signoff/pending` with the parts not built yet. Its notes say that the
+benches' operating points converged only through ngspice's transient
+fallback, and they call the stretch rows "on the schematic", although every
+run's netlist holds the extracted core.
+
+`signoff run signoff/tonal_core.toml` ends SIGNOFF PASS: DRC with the kit's
+decks, LVS (70 devices and 7 ports), extraction (511 fF of wiring) and the
+core's own operating-point row at the three locked corners. The corner
+crossings are recorded in `doc/crossings.rst`, and the design failures met
+in `doc/design_notes.rst`.
+
+![Drawn tonal_core](doc/tonal_core_layout.png)
+
+The picture of the drawn core is made by `make plots` from the mended GDS.
 
 ## 3. Use
 
-`make` netlists the schematics and runs every bench at tt through
-`signoff sim`, then prints the results table. `make test` runs the tests of
-the measurements and the whole sign-off:
+`make` netlists the schematics, draws the core and runs every bench at tt
+through `signoff sim`, then prints the results table. `make test` runs the
+tests of the measurements and of the rule script, and then the whole
+sign-off of each configuration in `signoff/`:
 
 ```
 make
 make test
 ```
 
-CI calls `.ci/run`, which installs what the run needs and then calls
-`make test`.
+`make layout` draws the core with Magic, mends its rhigh layers and checks
+LU.b and the wide-metal spacing with `layout/check_rules.py`. `make
+crossings` runs the block benches at the corner crossings outside CI and
+writes `doc/crossings.rst`. CI calls `.ci/run`, which installs what the run
+needs and then calls `make test`.
 
 ## 4. Tools
 
-The project needs these tools on the path: xschem, ngspice 45, the IHP
-SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`.
-`signoff` is the project's sign-off tool. It judges every row of the
-specification over the corners and the mismatch samples, and plants the
-faults listed in `signoff/tonal.toml`. Only a run whose last line is
-SIGNOFF PASS is signed off.
+The project needs these tools on the path: xschem, ngspice 45, Magic, the
+IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout
+module, and `signoff`. `signoff` is the project's sign-off tool. It judges
+every row of the specification over the corners and the mismatch samples,
+checks DRC and LVS of the drawn core, simulates its extracted netlist, and
+plants the faults listed in the configurations. Only a run whose last line
+is SIGNOFF PASS is signed off.
 
 ## 5. Layout of the repository
 
@@ -98,8 +150,9 @@ The following table lists where each part lives.
 |---|---|
 | `xschem/` | leaf cells as schematics and symbols, and the script that types out `tonal_bias.sch` |
 | `spice/` | the hand-written top, `tonal_ldo.spice` |
-| `benches/` | ngspice testbenches and their shared fixture |
-| `tonal/` | the measurements (`measure.py`) and the bench post-processing (`post.py`) |
+| `layout/` | the Magic script of the core, the rhigh mend, the rule script and the picture script |
+| `benches/` | ngspice testbenches, their shared fixture and the crossing corners |
+| `tonal/` | the measurements (`measure.py`), the bench post-processing (`post.py`) and the crossing runner |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review, the design notes, the crossings and the core picture |
