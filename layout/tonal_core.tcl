@@ -111,6 +111,22 @@ proc wide_gate {x pad_top} {
     return [list $x [expr {$pad_top + 0.355}]]
 }
 
+# Drain and gate of a single-finger device onto their Metal3 tracks. Returns
+# the gate's x; the reach dictionary collects the x of every stub on a track.
+proc hook_up {pins x l tracks drain gate reach_name} {
+    upvar $reach_name reach
+    stub [dict get $pins drain_x] [dict get $pins drain_y] [dict get $tracks $drain]
+    dict lappend reach $drain [dict get $pins drain_x]
+    if {$l >= 1} {
+        lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
+    } else {
+        lassign [small_gate $x [dict get $pins pad_top]] x_gate y_gate
+    }
+    stub $x_gate $y_gate [dict get $tracks $gate]
+    dict lappend reach $gate $x_gate
+    return $x_gate
+}
+
 # Single-finger device, Activ bottom on y_activ, drain on the left strip. Returns
 # the drain x, a point inside the drain Metal2, the source Metal1 x range and
 # bottom, and the top of the gate pad. Devices under 0.3 um wide get 0.3 um
@@ -488,15 +504,7 @@ foreach {name type kind drain gate} $small {
     set pins [mos $name $x $y_activ $type $w $l viasrc 0]
     rect m1 [dict get $pins source_left]  [expr {$y_switch_rail - 0.1}] \
             [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
-    stub [dict get $pins drain_x] [dict get $pins drain_y] [dict get $switch_tracks $drain]
-    dict lappend switch_reach $drain [dict get $pins drain_x]
-    if {$l >= 1} {
-        lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
-    } else {
-        lassign [small_gate $x [dict get $pins pad_top]] x_gate y_gate
-    }
-    stub $x_gate $y_gate [dict get $switch_tracks $gate]
-    dict lappend switch_reach $gate $x_gate
+    set x_gate [hook_up $pins $x $l $switch_tracks $drain $gate switch_reach]
     set edge [expr {max($x + $half, $x_gate + 0.145) + $gap}]
 }
 set well_right [expr {$edge - $gap + 0.61}]
@@ -658,15 +666,7 @@ foreach {name kind drain gate} {
     set pins [mos $name $x $y_out_activ pmos $w $l viasrc 0]
     rect m1 [dict get $pins source_left]  [expr {$y_out_rail + 0.1}] \
             [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
-    stub [dict get $pins drain_x] [dict get $pins drain_y] [dict get $output_tracks $drain]
-    dict lappend output_reach $drain [dict get $pins drain_x]
-    if {$l >= 1} {
-        lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
-    } else {
-        lassign [small_gate $x [dict get $pins pad_top]] x_gate y_gate
-    }
-    stub $x_gate $y_gate [dict get $output_tracks $gate]
-    dict lappend output_reach $gate $x_gate
+    set x_gate [hook_up $pins $x $l $output_tracks $drain $gate output_reach]
     set edge [expr {max($x + $l / 2.0 + 0.34, $x_gate + 0.145) + $gap}]
 }
 
