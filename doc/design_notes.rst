@@ -259,6 +259,17 @@ rows (``doc/crossings.rst``), but the schematic still showed the positive DC
 gain at ff, 0 C and 1.32 V, so the margin against this loop is small and the
 case stays on ``signoff/pending``.
 
+2.11 Planted range fault invisible to the extracted core
+=======================================================
+
+Once ``signoff/tonal.toml`` simulated the extracted core, the planted fault
+that opened the range switch in the schematic was no longer caught: ``iq``
+ran on the unpatched layout, and ``iq_step`` still passed (sign-off run of
+the drawn core before section 3). A slip in the core must be made in both
+views, so the fault now drives the range switch from ``range_b`` in the
+schematic and in the layout script alike, and its build redraws the core.
+``iq_step`` then fails and the fault is caught.
+
 3. Sign-off run of the drawn core
 =================================
 

@@ -42,10 +42,12 @@ the check that covers it.
        times the output pole.
      - Serious
      - The tails are set from the simulated gm2 (1.84 uS at 60 nA and
-       15.7 uS at 520 nA, ``openloop`` bench on the schematic at tt). The pass device (40u / 1u) stays in weak
-       inversion at 520 nA. Tails of 12 nA and 100 nA give a crossover of
-       0.54 and 0.51 times the output pole.
-     - ``openloop`` prints gm2, p2 and the ratio at both minimum loads, held
+       15.7 uS at 520 nA, from device probes in the first ``openloop`` bench
+       on the schematic at tt). The pass device (40u / 1u) stays in weak
+       inversion at 520 nA. Tails of 12 nA and 100 nA gave a crossover of
+       0.54 and 0.51 times the output pole in that bench.
+     - ``openloop`` prints the crossover, the output pole estimated from
+       ``v(vout)/v(gate)`` and their ratio at both minimum loads, held
        by the own rows ``loop_ratio`` and ``loop_ratio_hi`` (at most 0.87),
        and ``phase_margin``.
    * - R3
