@@ -6,7 +6,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/tonal.toml
 CELLS    := tonal_bias tonal_core tonal_divider tonal_cout
 BENCHES  := regulate accuracy line load_lo load_hi range iq loop startup \
-            brownout bias_start psrr openloop
+            brownout bias_start psrr openloop model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYMBOLS  := $(wildcard xschem/*.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -15,7 +15,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschemrc \
             --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout plots benches crossings test clean
+.PHONY: all netlists layout plots curves benches crossings records rhigh-noise \
+        test clean
 
 all: layout benches
 
@@ -74,11 +75,28 @@ benches: $(NETLISTS) layout
 	@cat build/results_tt.md
 
 # ------------------------------------------------------------------------------
-# Corner crossings, outside CI
+# Typical curves from the last sign-off run
+# ------------------------------------------------------------------------------
+# Run after `make test`, whose sign-off run of $(CONFIG) they plot.
+
+RUN_LABEL ?= sign-off run of $(CONFIG) at commit $(shell git rev-parse --short HEAD)
+
+curves:
+	@test -f build/signoff/tonal/report.json || { echo "no sign-off run in build/signoff/tonal"; exit 1; }
+	python3 -m tonal.curves build/signoff/tonal doc/curves "$(RUN_LABEL)"
+
+# ------------------------------------------------------------------------------
+# Records outside CI
 # ------------------------------------------------------------------------------
 
 crossings: $(NETLISTS) layout
 	python3 -m tonal.crossings 4
+
+records: $(NETLISTS) layout
+	python3 -m tonal.records 8
+
+rhigh-noise: $(NETLISTS)
+	python3 -m tonal.rhigh_noise
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

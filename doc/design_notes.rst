@@ -278,3 +278,109 @@ at the four corners apart from the model's row, which is not built. The
 benches warn that their operating points converged only through ngspice's
 transient fallback, which note 2.6 sets to 5 ms. ``signoff run
 signoff/tonal_core.toml`` passed DRC, LVS, extraction and its own row.
+
+4. The model
+============
+
+The notes below were met while the model's command bench was built. Its
+figures come from ``signoff sim signoff/tonal.toml model`` on the extracted
+core unless a note says otherwise.
+
+4.1 Loop break that lost its precision
+======================================
+
+The first break was a 1 TH inductor from fb to vfb and a 1 kF capacitor from
+vfb to the injection source. At tt the ratios were sound, but at ff_hot and
+ff_wcs every ratio above about 5 Hz was wrong (a divider ratio above 1, an
+integrated noise of 4e13 uV), because the capacitor's admittance of up to
+6e8 S sat beside nanosiemens on the same node. vfb now follows fb through a
+1e9 s low-pass (1 TOhm and 1 mF on a side node) and a unity voltage source
+adds the injection, so the large admittance stays on a node of its own. The
+bench checks that vfb holds below 1e-4 of fb in the supply and output
+impedance runs.
+
+4.2 Transient fallback through the break
+========================================
+
+At ss_cold the DC operating point fails and ngspice falls back to its
+transient operating point. That transient cannot see through a 1e9 s break,
+so it returned vout at 1.08 V with the loop open, and the bench only caught
+it by the loop gain's check. A closed-loop start deck now finds the
+operating point, and over the line sweep, and every node voltage is passed
+to the open deck as a nodeset, with vfb and the low-pass node set to fb.
+The open deck then converges in DC at every corner, and a run that still
+needs the fallback fails. This also cut a run from 25 s to 10 s at tt
+(55 s at ss_cold).
+
+4.3 Output stage noise from two densities
+=========================================
+
+The first noise model took the amplifier's density at the gate and the
+output stage's as the rest of the density at vout. At tt the output held
+less noise than G times the gate's at high frequency, because Cc carries
+vout's noise back to the gate, so the two are correlated and the difference
+was negative. The model now takes the open loop's whole density at vout,
+referred to vfb by ngspice as an input density, and adds the divider's
+density at fb. Both pass A G / (1 + T) to the output. On transistors the
+closed regulator's ``.noise`` gives 52.6 and 61.8 uV at tt in the low and
+high range against the model's 52.6 and 61.6 uV (``make records``).
+
+4.4 Thermal noise of the rhigh units
+====================================
+
+Every rhigh unit of the divider and of Rz contributes its thermal noise in
+``.noise``. ``make rhigh-noise`` (tt, schematics, ``benches/rhigh_noise.sp``)
+compares each unit's thermal density at the output node with 4kTR through
+its share of the divider, with the units' resistance read from the
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Node
+     - Resistance
+     - 4kTR at the node
+     - ``.noise``
+   * - Divider top
+     - fb
+     - 5467 k
+     - 250.87 nV
+     - 250.87 nV
+   * - Divider bottom, each of five
+     - fb
+     - 5467 k
+     - 50.17 nV
+     - 50.17 nV
+   * - Rz, each of two
+     - Cc side
+     - 97.5 k
+     - 40.19 nV
+     - 40.19 nV
+
+4.5 Supply rejection at 10 kHz
+==============================
+
+The stretch row asks for 20 dB at 10 kHz in the low range, and the extracted
+core gives 0.5 dB at ff_hot and 1.1 dB at tt. Above the crossover Cc holds
+the gate to vout, so a supply step reaches the pass device as its full
+source-gate voltage and only the output capacitance filters it:
+|vout/vdd| = gm2 / |gm2 + j w C_L|. At 100 nA the pass device is in weak
+inversion with gm2 near 4.4 uS, so gm2 / (w C_L) is 1.4 at 10 kHz with
+50 pF. The loop cannot help there either: the output pole gm2 / C_L sits
+near 14 kHz, and stability holds the crossover below 0.87 of it, so the loop
+gain at 10 kHz is at most about 1.2 and buys at most 6 dB. These were tried
+or worked out:
+
+- A capacitor from the gate to vdd shares the gate between vdd and vout.
+  Added to the extracted core at tt (``psrr`` deck run by hand), 10 pF gave
+  5.1 dB and 40 pF 11.7 dB. 20 dB needs about 130 pF, nine times the core's
+  area, so none is fitted.
+- A pass device in strong inversion would lower gm2 at a given current, but
+  the high range's 5 uA at 1.08 V needs W/L of at least about 0.5, which
+  leaves the device in weak or moderate inversion at 100 nA with gm2 within
+  about 15 % of I / (n UT).
+- 20 dB from the output capacitance alone needs gm2 / (w C_L) near 0.1, so
+  about 700 pF on chip, which does not fit the macro.
+
+The row stays printed as missed and on ``signoff/pending``.

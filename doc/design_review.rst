@@ -158,9 +158,17 @@ the check that covers it.
      - The model cannot take its parameters from the extracted core, and
        its agreement row cannot tell a wrong model.
      - Serious
-     - Not built yet: the model is later work in this project and stays on
-       ``signoff/pending``.
-     - None yet.
+     - The model's command bench opens the loop at fb for AC only (a 1e9 s
+       low-pass and a unity source adding the injection) and reads A, the
+       output stage and the supply coupling as ratios on ports and the
+       labelled gate net, one method for schematic and extracted core. Each
+       mismatch sample's output is predicted from its own offset and divider
+       ratio. Own rows hold the line figure to the transistors' sign and a
+       factor of 2, and the predicted output to 0.570-0.630 V as 3 sigma of
+       30 samples. The planted fault doubles the divider's top unit.
+     - ``model_line``, ``model_line_ratio``, ``model_vout_min`` and
+       ``model_vout_max``, and the fault ``divider_top_doubled``, in
+       ``signoff run signoff/tonal.toml``; ``tests/test_model.py``.
    * - R13
      - The core schematic holds ideal wire loads that LVS refuses, and the
        output capacitor's 8,317 um2 units break MIM.g.

@@ -285,10 +285,16 @@ def write_density(path, frequency, density):
 
 
 def predicted_window(point, vref, delta_div, loads):
-    """Predicted output at a range's two load ends, from one measured end."""
-    at_point = model.output_voltage(vref, point.vos, delta_div)
-    return [at_point - point.load_impedance() * (load - point.load)
+    """Predicted output at a range's load ends, from one measured load."""
+    return [model.output_voltage(vref, point.vos, delta_div,
+                                 dv_load=-point.load_impedance() * (load - point.load))
             for load in loads]
+
+
+def write_window(path, rows):
+    lines = [f"{name} {load:.6e} {vout:.9f}" for name, load, vout in rows]
+    path.write_text("range load vout\n" + "\n".join(lines) + "\n",
+                    encoding="utf-8")
 
 
 def main():
@@ -344,8 +350,12 @@ def main():
 
         if line_transistors == 0:
             raise MeasureError("the transistors' line figure is exactly 0")
-        window = (predicted_window(low, vref, delta_div, LOW_LOADS)
-                  + predicted_window(high, vref, delta_div, HIGH_LOADS))
+        window = [("low", load, vout) for load, vout in
+                  zip(LOW_LOADS, predicted_window(low, vref, delta_div, LOW_LOADS))]
+        window += [("high", load, vout) for load, vout in
+                   zip(HIGH_LOADS, predicted_window(high, vref, delta_div,
+                                                    HIGH_LOADS))]
+        write_window(folder / "window.txt", window)
     except (BenchError, MeasureError, ModelError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)
         return 1
@@ -367,8 +377,8 @@ def main():
     emit("noise_hi_uvrms", 1e6 * noise["hi"])
     emit("noise_uvrms", 1e6 * max(noise.values()))
     emit("vout_pred", model.output_voltage(vref, low.vos, delta_div))
-    emit("vout_pred_min", min(window))
-    emit("vout_pred_max", max(window))
+    emit("vout_pred_min", min(vout for *_, vout in window))
+    emit("vout_pred_max", max(vout for *_, vout in window))
     return 0
 
 

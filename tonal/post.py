@@ -18,8 +18,9 @@ from pathlib import Path
 
 import numpy as np
 
-from tonal import measure
+from tonal import measure, model
 from tonal.measure import MeasureError
+from tonal.model import ModelError
 
 VOUT = "v(vout)"
 RELEASE = "v(xdut.xcore.release)"
@@ -270,6 +271,18 @@ def openloop(folder):
         emit(f"stage_gain_{suffix}_db", 20 * np.log10(gain["stage_mag"][0]))
 
 
+def noise_closed(folder):
+    for suffix in ("lo", "hi"):
+        point = measure.read_point(folder / f"noise_closed_op_{suffix}.txt",
+                                   [VOUT, RELEASE, VDD])
+        measure.require_alive(point[VOUT], point[RELEASE] / point[VDD])
+        density = measure.read_table(folder / f"noise_closed_{suffix}.txt",
+                                     ["frequency", "onoise_spectrum"])
+        rms = model.integrated_noise(density["frequency"],
+                                     density["onoise_spectrum"])
+        emit(f"noise_{suffix}_uvrms", 1e6 * rms)
+
+
 BENCHES = {
     "regulate": regulate,
     "accuracy": accuracy,
@@ -283,6 +296,7 @@ BENCHES = {
     "loop": loop,
     "psrr": psrr,
     "openloop": openloop,
+    "noise_closed": noise_closed,
 }
 
 
@@ -296,7 +310,7 @@ def main(argv=None):
                                                                  "."))
     try:
         BENCHES[argv[0]](folder)
-    except MeasureError as exc:
+    except (MeasureError, ModelError) as exc:
         print(f"{argv[0]}: {exc}", file=sys.stderr)
         return 1
     return 0
