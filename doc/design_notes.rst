@@ -2,9 +2,9 @@
 .. design_notes.rst         Design failures met, with cause and fix
 .. ============================================================================
 
-===================
+=====================
 1. TONAL design notes
-===================
+=====================
 
 Each failure met while the first circuit was built is listed with its cause
 and its fix. Figures come from plain ngspice runs of prototype netlists or
@@ -260,7 +260,7 @@ gain at ff, 0 C and 1.32 V, so the margin against this loop is small and the
 case stays on ``signoff/pending``.
 
 2.11 Planted range fault invisible to the extracted core
-=======================================================
+========================================================
 
 Once ``signoff/tonal.toml`` simulated the extracted core, the planted fault
 that opened the range switch in the schematic was no longer caught: ``iq``
@@ -384,3 +384,32 @@ or worked out:
   about 700 pF on chip, which does not fit the macro.
 
 The row stays printed as missed and on ``signoff/pending``.
+
+4.6 Predicted-output rows at one corner only
+============================================
+
+The first sign-off run with the model judged ``model_vout_min`` and
+``model_vout_max`` at tt alone, because a row with samples runs at the
+typical corner unless it names its corners. Both rows now list all four
+corners, like the accuracy rows. This raised the run's fault check from 132 s
+to 1042 s, since the divider fault reruns the maximum row with 30 samples at
+each corner, and ``make test`` from 8.5 to 27 minutes on 8 cores.
+
+4.7 Noise analysis that lost its operating point
+================================================
+
+``noise_closed`` first ran the low range, then ``reset`` to the high range.
+The ``.noise`` analysis's own operating point then failed ("too many
+iterations"), although the ``op`` just before had converged by source
+stepping, and the reference source had lost its AC value with the reset.
+The deck now runs the high range first, on a freshly loaded circuit, and sets
+the AC value after each reset.
+
+5. Sign-off run with the model
+==============================
+
+The sign-off run of ``signoff/tonal.toml`` at commit 83e0759 ended SIGNOFF
+PASS: 28 rows met at the four corners on the extracted core, the stretch row
+``psrr_10k`` missed (note 4.5), and all three planted faults caught.
+``signoff/tonal_core.toml`` also passed. The datasheet and the README carry
+this run's figures.

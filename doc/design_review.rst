@@ -2,9 +2,9 @@
 .. design_review.rst        Review findings and the runs that cover them
 .. ============================================================================
 
-=====================
+======================
 1. TONAL design review
-=====================
+======================
 
 The plan was reviewed before circuit work, and a second review of the plan
 followed. Both worked concrete cases by hand and with small-signal models. No

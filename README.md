@@ -53,13 +53,15 @@ starts.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/tonal.toml` of this commit
-(signoff 1.6c), with `tonal_core` drawn and extracted with its wiring
-capacitance, and the bias, divider and output capacitor from their
-schematics. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs
-passives), ff_hot (1.32 V, 70 C, bcs passives) and ff_wcs (1.32 V, 70 C,
-wcs passives); the accuracy rows use the three locked corners. Each figure is
-the worst over the corners unless the row is typical only.
+The figures below come from the sign-off run of `signoff/tonal.toml` at
+commit 83e0759 (signoff 1.6c), which ended SIGNOFF PASS. `tonal_core` was
+drawn and extracted with its wiring capacitance, and the bias, divider and
+output capacitor were simulated from their schematics. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ff_hot (1.32 V, 70 C,
+bcs passives) and ff_wcs (1.32 V, 70 C, wcs passives); the accuracy rows use
+the three locked corners. Each figure is the worst over the corners unless
+the row is typical only. The datasheet, `doc/datasheet.rst`, carries the
+same figures with their conditions and typical values.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -69,52 +71,69 @@ the worst over the corners unless the row is typical only.
 | Line regulation, 1.08 to 1.32 V, 100 nA | at most 10 mV | 2.23 mV | ff_hot | extracted |
 | Low-range step deviation, 50 to 100 nA | at most 100 mV | 14.4 mV | ff_wcs | extracted |
 | Low-range settling to 5 mV | at most 500 us | 120 us | ss_cold | extracted |
-| High-range step deviation, 2.5 to 5 uA | at most 100 mV | 6.1 mV | ss_cold | extracted |
-| Range change at 100 nA | at most 30 mV | 3.3 mV | ff_hot | extracted |
-| Quiescent current, low range | at most 150 nA | 67.1 nA | tt | extracted |
-| Quiescent current, high range | at most 500 nA | 127.4 nA | tt | extracted |
+| High-range step deviation, 2.5 to 5 uA | at most 100 mV | 6.13 mV | ss_cold | extracted |
+| Range change at 100 nA | at most 30 mV | 3.34 mV | ff_hot | extracted |
+| Quiescent current, low range, typical | at most 150 nA | 67.1 nA | tt | extracted |
+| Quiescent current, high range, typical | at most 500 nA | 127.4 nA | tt | extracted |
 | Phase margin at the four locked loads | at least 45 deg | 47.2 deg | ff_wcs | extracted |
 | Time to regulation, 10 us supply ramp | at most 1000 us | 514 us | ss_cold | extracted |
 | Reference start-up | at most 500 us | 85.5 us | ss_cold | schematic |
-| Supply rejection at 10 kHz (stretch) | at least 20 dB | 0.50 dB | ff_hot | extracted, missed |
-| Model line agreement | at most 1 | not built | | |
-| Output noise (stretch) | at most 100 uV | not built | | |
+| Model line agreement | at most 1 | 0.374 | ff_wcs | model and extracted |
+| Supply rejection at 10 kHz (stretch) | at least 20 dB | 0.50 dB, missed | ff_hot | extracted |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 66.5 uV | ff_hot | model |
 | Core area (reported) | none | 15,487 um2 | | drawn core |
 
 The project's own rows were met in the same run.
 
-| Own row | Limit | Worst | Where |
-|---|---|---|---|
-| Quiescent step, low to high range | at least 50 nA | 56.2 nA | ss_cold |
-| Low-range quiescent current, every corner | at most 150 nA | 132.9 nA | ff_hot |
-| Crossover over output pole, low range, 40 nA | at most 0.87 | 0.65 | ff_wcs |
-| Crossover over output pole, high range, 500 nA | at most 0.87 | 0.36 | ff_wcs |
-| Output peak, supply ramps of 10 us to 5 ms | at most 0.66 V | 0.618 V | ff_hot |
-| Regulation after vdd reaches 1.08 V | at most 1000 us | 383 us | ss_cold |
-| Output peak through a dip to 0.5 V or 0 V | at most 0.66 V | 0.601 V | ss_cold |
-| Regulation after vdd returns to 1.08 V | at most 1000 us | 459 us | ss_cold |
-| Phase margin, high range at 100 nA | at least 30 deg | 46.8 deg | ff_hot |
-| Phase margin, high range at 40 nA | at least 30 deg | 36.1 deg | ff_wcs |
+| Own row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Quiescent step, low to high range | at least 50 nA | 56.2 nA | ss_cold | extracted |
+| Low-range quiescent current, every corner | at most 150 nA | 132.9 nA | ff_hot | extracted |
+| Crossover over output pole, low range, 40 nA | at most 0.87 | 0.65 | ff_wcs | extracted |
+| Crossover over output pole, high range, 500 nA | at most 0.87 | 0.36 | ff_wcs | extracted |
+| Output peak, supply ramps of 10 us to 5 ms | at most 0.66 V | 0.618 V | ff_hot | extracted |
+| Regulation after vdd reaches 1.08 V | at most 1000 us | 383 us | ss_cold | extracted |
+| Output peak through a dip to 0.5 V or 0 V | at most 0.66 V | 0.601 V | ss_cold | extracted |
+| Regulation after vdd returns to 1.08 V | at most 1000 us | 460 us | ss_cold | extracted |
+| Phase margin, high range at 100 nA | at least 30 deg | 46.8 deg | ff_hot | extracted |
+| Phase margin, high range at 40 nA | at least 30 deg | 36.1 deg | ff_wcs | extracted |
+| Phase margin, low range, no load outside (reported) | none | 27.9 deg | ss_cold | extracted |
+| Model line figure over the transistors' | 0.5 to 2 | 0.99 to 1.17 | ss_cold, ff_wcs | model and extracted |
+| Model's lowest output, mean - 3 sigma of 30 samples | at least 0.570 V | 0.591 V | ff_hot | model |
+| Model's highest output, mean + 3 sigma of 30 samples | at most 0.630 V | 0.604 V | tt | model |
 
 The loop, load-step, range and start-up figures are the worse of two runs,
-with no capacitance outside the macro and with 20 pF. The verdict of that run
-is SIGNOFF OPEN: the only failing item is the model's row, which is on
-`signoff/pending` with the parts not built yet. Its notes say that the
-benches' operating points converged only through ngspice's transient
-fallback, and they call the stretch rows "on the schematic", although every
-run's netlist holds the extracted core.
+with no capacitance outside the macro and with 20 pF. All three planted
+faults of the configuration were caught. The run notes that several benches
+reached their operating points only through ngspice's transient fallback,
+and it calls every row "on the schematic", although every run's netlist
+holds the extracted core (a 'tool:' row on `signoff/pending`).
 
 `signoff run signoff/tonal_core.toml` ends SIGNOFF PASS: DRC with the kit's
-decks, LVS (70 devices and 7 ports), extraction (511 fF of wiring) and the
-core's own operating-point row at the three locked corners. The corner
-crossings are recorded in `doc/crossings.rst`, and the design failures met
+decks, LVS (70 devices and 7 ports), extraction (511 fF of wiring), the
+core's own operating-point row at the three locked corners, and its planted
+layout fault. The corner crossings are recorded in `doc/crossings.rst`, the
+model's long records in `doc/model_record.rst`, and the design failures met
 in `doc/design_notes.rst`.
+
+## 3. Model
+
+`tonal/model.py` predicts the output from the reference, the amplifier's
+offset and the divider's ratio, line and load regulation from the
+amplifier's gain, the output stage and the amplifier's supply coupling, and
+the output noise from the blocks' `.noise` densities shaped by the closed
+loop. Its command bench, `tonal/model_bench.py`, measures those parameters
+at each corner and mismatch sample with the loop opened at fb for AC only,
+reading only ports and the labelled gate net, and runs the line bench's case
+on transistors beside them. At ff_hot the model gives 2.60 mV of line
+change against the transistors' 2.23 mV, and 66.5 uV of noise against the
+closed regulator's 66.8 uV.
 
 ![Drawn tonal_core](doc/tonal_core_layout.png)
 
 The picture of the drawn core is made by `make plots` from the mended GDS.
 
-## 3. Use
+## 4. Use
 
 `make` netlists the schematics, draws the core and runs every bench at tt
 through `signoff sim`, then prints the results table. `make test` runs the
@@ -127,22 +146,28 @@ make test
 ```
 
 `make layout` draws the core with Magic, mends its rhigh layers and checks
-LU.b and the wide-metal spacing with `layout/check_rules.py`. `make
-crossings` runs the block benches at the corner crossings outside CI and
-writes `doc/crossings.rst`. CI calls `.ci/run`, which installs what the run
-needs and then calls `make test`.
+LU.b and the wide-metal spacing with `layout/check_rules.py`. The records
+too long for CI are make targets whose results are committed, failures too:
+`make crossings` runs the block benches at the corner crossings and writes
+`doc/crossings.rst`, `make records` runs the model over the supply and
+temperature grid and checks its noise against the transistors' in
+`doc/model_record.rst`, and `make rhigh-noise` prints each rhigh unit's
+thermal noise against 4kTR. After `make test`, `make curves` draws the
+datasheet's curves in `doc/curves/` from that sign-off run. CI calls
+`.ci/run`, which installs what the run needs and then calls `make test`;
+it takes about 27 minutes on 8 cores.
 
-## 4. Tools
+## 5. Tools
 
 The project needs these tools on the path: xschem, ngspice 45, Magic, the
-IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout
-module, and `signoff`. `signoff` is the project's sign-off tool. It judges
+IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest, matplotlib and
+the klayout module, and `signoff`. `signoff` is the project's sign-off tool. It judges
 every row of the specification over the corners and the mismatch samples,
 checks DRC and LVS of the drawn core, simulates its extracted netlist, and
 plants the faults listed in the configurations. Only a run whose last line
 is SIGNOFF PASS is signed off.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 The following table lists where each part lives.
 
@@ -151,8 +176,8 @@ The following table lists where each part lives.
 | `xschem/` | leaf cells as schematics and symbols, and the script that types out `tonal_bias.sch` |
 | `spice/` | the hand-written top, `tonal_ldo.spice` |
 | `layout/` | the Magic script of the core, the rhigh mend, the rule script and the picture script |
-| `benches/` | ngspice testbenches, their shared fixture and the crossing corners |
-| `tonal/` | the measurements (`measure.py`), the bench post-processing (`post.py`) and the crossing runner |
+| `benches/` | ngspice testbenches, the model's block decks, their shared fixture, and the configurations of the crossings and records |
+| `tonal/` | the measurements (`measure.py`), the bench post-processing (`post.py`), the model (`model.py`) and its command bench (`model_bench.py`), the curves, and the runners of the crossings, records and rhigh noise check |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the design notes, the crossings and the core picture |
+| `doc/` | the datasheet and its curves, the design review, the design notes, the crossings, the model records and the core picture |
