@@ -18,6 +18,7 @@ __all__ = [
     "MeasureError",
     "read_table",
     "read_point",
+    "read_rows",
     "deviation",
     "settling_time",
     "phase_margin",
@@ -44,11 +45,8 @@ def _is_number(text):
     return True
 
 
-def _parse(path, columns):
-    """Header, requested names and checked float rows of a wrdata table."""
-    names = [columns] if isinstance(columns, str) else list(columns)
-    if not names:
-        raise MeasureError("no column requested")
+def read_rows(path):
+    """Header and checked float rows of a wrdata table, every column."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as exc:
@@ -61,10 +59,6 @@ def _parse(path, columns):
     header = lines[0][1]
     if all(_is_number(field) for field in header):
         raise MeasureError(f"{path}: first line is data, not a header")
-    for name in names:
-        if header.count(name) != 1:
-            raise MeasureError(f"{path}: column {name!r} missing or repeated"
-                               f" in header {header}")
 
     rows = []
     for n, fields in lines[1:]:
@@ -78,6 +72,19 @@ def _parse(path, columns):
         if not np.all(np.isfinite(row)):
             raise MeasureError(f"{path}:{n}: NaN or infinite value")
         rows.append(row)
+    return header, rows
+
+
+def _parse(path, columns):
+    """Header, requested names and checked float rows of a wrdata table."""
+    names = [columns] if isinstance(columns, str) else list(columns)
+    if not names:
+        raise MeasureError("no column requested")
+    header, rows = read_rows(path)
+    for name in names:
+        if header.count(name) != 1:
+            raise MeasureError(f"{path}: column {name!r} missing or repeated"
+                               f" in header {header}")
     return header, names, rows
 
 

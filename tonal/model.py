@@ -106,14 +106,21 @@ def load_impedance(amp_gain, stage, beta):
     return 1.0 / (stage.gm2 * amp_gain * beta + stage.gds2 + stage.g_l)
 
 
+def _curve(x_name, x, y_name, y):
+    """Finite samples y(x), two or more, with x increasing."""
+    x = _finite(x_name, x).astype(float)
+    y = _finite(y_name, y).astype(float)
+    if x.shape != y.shape or x.size < 2:
+        raise ModelError(f"need matching {x_name} and {y_name}, two or more")
+    if np.any(np.diff(x) <= 0):
+        raise ModelError(f"{x_name} must increase")
+    return x, y
+
+
 def line_change(supplies, sensitivities):
     """dV_line over a supply sweep: the sensitivity integrated over vdd."""
-    supplies = _finite("supplies", supplies).astype(float)
-    sensitivities = _finite("sensitivities", sensitivities).astype(float)
-    if supplies.shape != sensitivities.shape or supplies.size < 2:
-        raise ModelError("need matching supplies and sensitivities, two or more")
-    if np.any(np.diff(supplies) <= 0):
-        raise ModelError("supplies must increase")
+    supplies, sensitivities = _curve("supplies", supplies,
+                                     "sensitivities", sensitivities)
     return float(np.trapezoid(sensitivities, supplies))
 
 
@@ -161,12 +168,7 @@ def output_noise_density(amp, stage, divider, input_noise, divider_noise):
 
 def integrated_noise(frequency, density, start=NOISE_START, stop=NOISE_STOP):
     """rms of a density from start to stop, trapezoids in linear frequency."""
-    frequency = _finite("frequency", frequency).astype(float)
-    density = _finite("density", density).astype(float)
-    if frequency.shape != density.shape or frequency.size < 2:
-        raise ModelError("need matching frequency and density, two or more")
-    if np.any(np.diff(frequency) <= 0):
-        raise ModelError("frequency must increase")
+    frequency, density = _curve("frequency", frequency, "density", density)
     if frequency[0] > start * (1 + 1e-6) or frequency[-1] < stop * (1 - 1e-6):
         raise ModelError(f"density covers {frequency[0]:g}-{frequency[-1]:g} Hz,"
                          f" not {start:g}-{stop:g} Hz")

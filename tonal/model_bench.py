@@ -24,10 +24,12 @@ import numpy as np
 from tonal import measure, model
 from tonal.measure import MeasureError
 from tonal.model import ModelError
+from tonal.post import emit
 
 ROOT = Path(__file__).resolve().parent.parent
 
 LOW_LOADS     = (40e-9, 100e-9)         # A, low range
+LINE_SPAN     = (1.08, 1.32)            # V, the line bench's sweep
 HIGH_LOADS    = (0.5e-6, 5e-6)          # A, high range
 RUN_LIMIT     = 600                     # s, a hung simulator is a failure
 HELD_LIMIT    = 1e-4                    # vfb over fb in AC with the loop open
@@ -82,42 +84,28 @@ def run_deck(deck, folder, header, netlist, params=None, nodes=None):
 
 
 def read_nodes(path):
-    """Node voltages of each row of a 'wrdata all' table, for nodesets.
+    """(sweep value, node voltages) of each row of a 'wrdata all' table,
+    for nodesets.
 
     Branch currents and the simulator's internal device nodes (named with
     '#') are left out, and so is the sweep's scale.
     """
-    try:
-        lines = Path(path).read_text(encoding="utf-8").split("\n")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise MeasureError(f"{path}: cannot read: {exc}") from exc
-    lines = [line.split() for line in lines if line.strip()]
-    if len(lines) < 2:
+    header, rows = measure.read_rows(path)
+    if not rows:
         raise MeasureError(f"{path}: no data rows")
-
-    header = lines[0]
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields,"
-                               f" header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as exc:
-            raise MeasureError(f"{path}:{number}: non-numeric field") from exc
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"{path}:{number}: NaN or infinite value")
-        row = {}
+    result = []
+    for values in rows:
+        nodes = {}
         for name, value in zip(header, values):
             if "#" in name or name == "v-sweep":
                 continue
             if name.startswith("v(") and name.endswith(")"):
                 name = name[2:-1]
-            row[name] = value
-        if "fb" not in row:
+            nodes[name] = value
+        if "fb" not in nodes:
             raise MeasureError(f"{path}: no node fb")
-        rows.append((dict(zip(header, values)).get("v-sweep"), row))
-    return rows
+        result.append((dict(zip(header, values)).get("v-sweep"), nodes))
+    return result
 
 
 def complex_column(table, name):
@@ -275,10 +263,6 @@ def transistor_line(folder, header, netlist):
 # Figures
 # ------------------------------------------------------------------------------
 
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def write_density(path, frequency, density):
     rows = "\n".join(f"{f:.10e} {d:.10e}" for f, d in zip(frequency, density))
     path.write_text(f"frequency density\n{rows}\n", encoding="utf-8")
@@ -332,6 +316,11 @@ def main():
                 continue
             sweep.append(open_loop(folder / f"open_line_{vdd:.2f}", header,
                                    netlist, vdd, 1, LOW_LOADS[1], start))
+        if (abs(sweep[0].supply - LINE_SPAN[0]) > 1e-6
+                or abs(sweep[-1].supply - LINE_SPAN[1]) > 1e-6):
+            raise MeasureError(f"line sweep covers {sweep[0].supply:g} to"
+                               f" {sweep[-1].supply:g} V, not the line bench's"
+                               f" {LINE_SPAN[0]:g} to {LINE_SPAN[1]:g} V")
         line_model = model.line_change([p.supply for p in sweep],
                                        [p.line_sensitivity() for p in sweep])
         line_transistors = transistor_line(folder / "line", header, netlist)
