@@ -11,7 +11,7 @@ TONAL: two-range 0.6 V nanopower low-dropout regulator
 
 TONAL regulates 0.600 V from a 1.08 to 1.32 V supply for the always-on
 domain of a wearable biosignal chip. It is built on IHP SG13G2 with sg13_lv
-devices only and draws 67 nA in its low range. The low range holds loads of
+devices only and draws 67 nA in its low range at tt (section 4). The low range holds loads of
 40 to 100 nA, and the high range holds 0.5 to 5 uA. One CMOS pin selects the
 range, and the macro needs no clock.
 
@@ -481,6 +481,9 @@ the following table.
 
 7. Application notes
 ====================
+
+The figures in these notes come from the sign-off run of section 4, on the
+extracted core.
 
 7.1 Range sequencing
 --------------------

@@ -362,9 +362,10 @@ operating point.
 ==============================
 
 The stretch row asks for 20 dB at 10 kHz in the low range, and the extracted
-core gives 0.5 dB at ff_hot and 1.1 dB at tt. Above the crossover Cc holds
-the gate to vout, so a supply step reaches the pass device as its full
-source-gate voltage and only the output capacitance filters it:
+core gives 0.5 dB at ff_hot and 1.1 dB at tt (sign-off run of section 5).
+Above the crossover Cc holds the gate to vout, so a supply step reaches the
+pass device as its full source-gate voltage and only the output capacitance
+filters it:
 |vout/vdd| = gm2 / |gm2 + j w C_L|. At 100 nA the pass device is in weak
 inversion with gm2 near 4.4 uS, so gm2 / (w C_L) is 1.4 at 10 kHz with
 50 pF. The loop cannot help there either: the output pole gm2 / C_L sits
@@ -373,8 +374,9 @@ gain at 10 kHz is at most about 1.2 and buys at most 6 dB. These were tried
 or worked out:
 
 - A capacitor from the gate to vdd shares the gate between vdd and vout.
-  Added to the extracted core at tt (``psrr`` deck run by hand), 10 pF gave
-  5.1 dB and 40 pF 11.7 dB. 20 dB needs about 130 pF, nine times the core's
+  Added to the extracted core's netlist of the section 3 run at tt (its
+  ``psrr`` deck run by hand in plain ngspice), 10 pF gave 5.1 dB and 40 pF
+  11.7 dB against 1.1 dB without. 20 dB needs about 130 pF, nine times the core's
   area, so none is fitted.
 - A pass device in strong inversion would lower gm2 at a given current, but
   the high range's 5 uA at 1.08 V needs W/L of at least about 0.5, which

@@ -43,7 +43,8 @@ The loads that the loop bench covers are given below. The low range is
 specified from 40 nA and is stable with no load outside, where its margin is
 reported only. The high range is specified from 0.5 uA, and it is held to at
 least 30 degrees down to 40 nA, so `range_hi` may rise before the active load
-starts.
+starts. The margins are those of the extracted core in the sign-off run of
+section 2.
 
 | Range | Specified load | Least load with a margin held by a row | Worst margin there |
 |---|---|---|---|
