@@ -558,20 +558,20 @@ def test_regulation_bad_arguments(kwargs):
 # require_alive
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("vout, tail_on", [
+@pytest.mark.parametrize("vout, released", [
     (0.6, 1.0),
     (0.570, 0.8),
     (0.630, 0.8),
     (np.array([0.59, 0.60, 0.61]), np.array([0.85, 0.99, 1.0])),
 ])
-def test_require_alive_passes(vout, tail_on):
-    assert require_alive(vout, tail_on) is None
+def test_require_alive_passes(vout, released):
+    assert require_alive(vout, released) is None
 
 
-@pytest.mark.parametrize("vout, tail_on", [
+@pytest.mark.parametrize("vout, released", [
     (0.95, 1.0),                                # dead reference, high
     (0.0, 1.0),                                 # output collapsed
-    (0.6, 0.0),                                 # tail carries no current
+    (0.6, 0.0),                                 # no ib, or hold not released
     (0.6, 0.79),                                # release only part way up
     (0.6, -1.0),                                # wrong sign
     (np.array([0.60, 0.65, 0.60]), 1.0),        # one sample out
@@ -580,15 +580,15 @@ def test_require_alive_passes(vout, tail_on):
     (0.6, float("nan")),
     (np.array([]), 1.0),
 ])
-def test_require_alive_raises(vout, tail_on):
+def test_require_alive_raises(vout, released):
     with pytest.raises(MeasureError):
-        require_alive(vout, tail_on)
+        require_alive(vout, released)
 
 
 def test_require_alive_custom_limits():
-    require_alive(0.40, 0.5, vout_low=0.35, vout_high=0.45, tail_min=0.4)
+    require_alive(0.40, 0.5, vout_low=0.35, vout_high=0.45, released_min=0.4)
     with pytest.raises(MeasureError):
-        require_alive(0.6, 0.5, vout_low=0.35, vout_high=0.45, tail_min=0.4)
+        require_alive(0.6, 0.5, vout_low=0.35, vout_high=0.45, released_min=0.4)
 
 
 # ------------------------------------------------------------------------------

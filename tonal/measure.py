@@ -301,27 +301,29 @@ def time_to_regulation(t, v, low=0.570, high=0.630, tolerance=0.005,
     return 0.0 if exit_time is None else exit_time - t_start
 
 
-def require_alive(vout, tail_on, vout_low=0.570, vout_high=0.630,
-                  tail_min=0.8):
+def require_alive(vout, released, vout_low=0.570, vout_high=0.630,
+                  released_min=0.8):
     """Raise unless every vout is in [vout_low, vout_high] V and every
-    tail_on >= tail_min (scalars or arrays).
+    released >= released_min (scalars or arrays).
 
-    tail_on is the core's release node as a fraction of vdd. A replica of a
-    tail unit lifts that node to vdd, so it is high only while the tail
-    carries current.
+    released is the core's release node as a fraction of vdd. A copy of ib
+    lifts that node to vdd through the release mirror, and the hold's
+    comparator pulls it down, so it is high only while the bias reference
+    runs and the hold has released the pass gate.
     """
     vout = _samples(vout, "vout")
-    tail_on = _samples(tail_on, "tail_on")
+    released = _samples(released, "released")
     vout_low = _scalar(vout_low, "vout_low")
     vout_high = _scalar(vout_high, "vout_high")
-    tail_min = _scalar(tail_min, "tail_min")
+    released_min = _scalar(released_min, "released_min")
     bad = vout[(vout < vout_low) | (vout > vout_high)]
     if bad.size:
         raise MeasureError(f"vout {bad[0]:.6g} V outside [{vout_low:g},"
                            f" {vout_high:g}] V: regulator not alive")
-    if np.min(tail_on) < tail_min:
-        raise MeasureError(f"tail indicator {np.min(tail_on):.3g} below"
-                           f" {tail_min:.3g}: tail carries no current")
+    if np.min(released) < released_min:
+        raise MeasureError(f"release node at {np.min(released):.3g} of vdd,"
+                           f" below {released_min:.3g}: no ib or the hold"
+                           " has not released")
 
 
 # ------------------------------------------------------------------------------

@@ -184,7 +184,8 @@ def read_open_loop(folder, load):
                                ["v(vout)", "v(vfb)", "v(vref)", "v(xcore.release)",
                                 "v(vdd)"])
     if point["v(xcore.release)"] < 0.8 * point["v(vdd)"]:
-        raise MeasureError(f"{folder.name}: release node low, tail carries no current")
+        raise MeasureError(f"{folder.name}: release node low, no ib or the"
+                           " hold has not released")
 
     ratios = measure.read_table(folder / "model_ratios.txt",
                                 ["frequency", "amp_re", "amp_im", "stage_re",

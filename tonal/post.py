@@ -6,7 +6,8 @@ judges. Run from the project root as ``python3 -m tonal.post BENCH``; the
 tables are read from $SIGNOFF_DIR (or the folder given after BENCH).
 
 Each bench first checks that the regulator is alive at its operating points
-(vout within 0.570-0.630 V and the tail carrying current), so a dead
+(vout within 0.570-0.630 V and the release node high, which shows that
+the bias reference runs and the hold has released the pass gate), so a dead
 regulator prints no figure and the run fails.
 """
 
@@ -62,25 +63,25 @@ def window(t, values, t_start, t_stop):
     return [v[inside] for v in values]
 
 
-def settled(t, vout, tail_on, t_start, t_stop):
+def settled(t, vout, released, t_start, t_stop):
     """Check the operating point over a window and return its mean vout."""
-    v, on = window(t, [vout, tail_on], t_start, t_stop)
+    v, on = window(t, [vout, released], t_start, t_stop)
     measure.require_alive(v, on)
     return float(np.mean(v))
 
 
 def step_response(path, edges, t_end):
     """Worst deviation and settling time over the edges of one record."""
-    t, vout, tail_on = transient(path)
+    t, vout, released = transient(path)
     worst_dev, worst_settle = 0.0, 0.0
     stops = list(edges[1:]) + [t_end]
     for edge, stop in zip(edges, stops):
-        before = settled(t, vout, tail_on, edge - BEFORE, edge)
+        before = settled(t, vout, released, edge - BEFORE, edge)
         worst_dev = max(worst_dev,
                         measure.deviation(t, vout, before, edge, stop))
         worst_settle = max(worst_settle, measure.settling_time(
             t, vout, edge, SETTLE_BAND, t_stop=stop))
-        settled(t, vout, tail_on, stop - BEFORE, stop)
+        settled(t, vout, released, stop - BEFORE, stop)
     return worst_dev, worst_settle
 
 
@@ -108,10 +109,10 @@ def ac_records(folder, bench, columns):
 # ------------------------------------------------------------------------------
 
 def regulate(folder):
-    t, vout, tail_on = transient(folder / "regulate.txt")
+    t, vout, released = transient(folder / "regulate.txt")
     windows = [(0.90e-3, 1.00e-3), (1.40e-3, 1.50e-3),
                (1.90e-3, 2.00e-3), (2.40e-3, 2.50e-3)]
-    errors = [abs(settled(t, vout, tail_on, *w) - VOUT_TARGET)
+    errors = [abs(settled(t, vout, released, *w) - VOUT_TARGET)
               for w in windows]
     emit("vout_err_mv", 1e3 * max(errors))
 
@@ -156,12 +157,12 @@ def iq(folder):
     table = measure.read_table(folder / "iq.txt", ["time", VOUT, RELEASE, VDD,
                                                    "i(vsup)", "v(iset)"])
     t = table["time"]
-    tail_on = table[RELEASE] / table[VDD]
+    released = table[RELEASE] / table[VDD]
     supply = -table["i(vsup)"] - table["v(iset)"]
     figures = {}
     for name, (t_start, t_stop) in (("iq_lo_na", (0.4e-3, 0.6e-3)),
                                     ("iq_hi_na", (1.0e-3, 1.2e-3))):
-        settled(t, table[VOUT], tail_on, t_start, t_stop)
+        settled(t, table[VOUT], released, t_start, t_stop)
         (current,) = window(t, [supply], t_start, t_stop)
         figures[name] = 1e9 * float(np.mean(current))
     figures["iq_step_na"] = figures["iq_hi_na"] - figures["iq_lo_na"]
@@ -173,14 +174,14 @@ def startup(folder):
     """Locked time from the 10 us ramps, own figures from every ramp."""
     fast, peaks, after_supply = [], [], []
     for path in records(folder, "startup_*.txt"):
-        t, vout, vdd, tail_on = supply_transient(path)
+        t, vout, vdd, released = supply_transient(path)
         if "_10u_" in path.name:
             fast.append(measure.time_to_regulation(t, vout))
         supply_good = measure.first_crossing(t, vdd, SUPPLY_GOOD)
         after_supply.append(measure.time_to_regulation(
             t, vout, tolerance=WINDOW, t_start=supply_good))
         peaks.append(measure.peak(t, vout))
-        settled(t, vout, tail_on, t[-1] - 200e-6, t[-1])
+        settled(t, vout, released, t[-1] - 200e-6, t[-1])
     if not fast:
         raise MeasureError(f"no 10 us ramp record in {folder}")
     emit("t_reg_us", 1e6 * max(fast))
@@ -192,14 +193,14 @@ def brownout(folder):
     """Peak and recovery after each dip, timed from the returning supply."""
     peaks, returns = [], []
     for path in records(folder, "brownout_*.txt"):
-        t, vout, vdd, tail_on = supply_transient(path)
-        settled(t, vout, tail_on, DIP_START - BEFORE, DIP_START)
+        t, vout, vdd, released = supply_transient(path)
+        settled(t, vout, released, DIP_START - BEFORE, DIP_START)
         supply_back = measure.first_crossing(t, vdd, SUPPLY_GOOD,
                                              t_start=DIP_START)
         returns.append(measure.time_to_regulation(t, vout,
                                                   t_start=supply_back))
         peaks.append(measure.peak(t, vout))
-        settled(t, vout, tail_on, t[-1] - 200e-6, t[-1])
+        settled(t, vout, released, t[-1] - 200e-6, t[-1])
     emit("t_return_us", 1e6 * max(returns))
     emit("vout_peak", max(peaks))
 

@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l20 lab=rsense}
 C {lab_pin.sym} -20 300 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 20 330 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l23 lab=vss}
-T {tail unit, senses that the tail carries current} 40 330 0 0 0.2 0.2 {}
+T {copy of ib at tail-unit size, pulls rsense once the reference runs} 40 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MRD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l25 lab=rsense}
@@ -54,19 +54,19 @@ C {lab_pin.sym} 320 470 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 280 500 0 0 {name=l29 lab=rsense}
 C {lab_pin.sym} 320 530 0 1 {name=l30 lab=release}
 C {lab_pin.sym} 320 500 0 1 {name=l31 lab=vdd}
-T {mirror lifts release to vdd once the tail runs, a third of MRD for a 200 us hold} 340 530 0 0 0.2 0.2 {}
+T {mirror lifts release to vdd once ib flows, a third of MRD for a 200 us hold} 340 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MRP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l32 lab=release}
 C {lab_pin.sym} 280 700 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 320 730 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 320 700 0 1 {name=l35 lab=vss}
-T {off-state leak holds release low with no tail current, short L leaks least} 340 730 0 0 0.2 0.2 {}
+T {off-state leak holds release low with no ib, short L leaks least} 340 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 580 500 0 0 {name=l37 lab=release}
 C {lab_pin.sym} 620 530 0 1 {name=l38 lab=gate}
 C {lab_pin.sym} 620 500 0 1 {name=l39 lab=vdd}
-T {gate pull-up until the tail runs, 1u to drag the gate up with a 10 us supply edge} 640 530 0 0 0.2 0.2 {}
+T {gate pull-up until release rises, 1u to drag the gate up with a 10 us supply edge} 640 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CREL model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l44 lab=release}
 C {lab_pin.sym} 300 930 0 0 {name=l45 lab=vss}
