@@ -550,11 +550,14 @@ The items below are open and listed on ``signoff/pending``.
   row is met with it.
 - The kit's DRC deck checks LU.b and the wide-metal spacing only in part,
   so ``layout/check_rules.py`` measures both in full.
-- signoff labels every row of ``signoff/tonal.toml`` "on the schematic",
-  although each run's netlist holds the extracted core.
 - At ff, 0 C and 1.32 V the schematic core shows a DC loop gain of the wrong
   sign in the high range at 100 nA; the extracted core does not.
 - A third range for a 50 uA radio burst and a brown-out flag are not built.
 
 signoff also notes that several benches reached their operating point only
-through ngspice's transient fallback, which runs 5 ms of settling.
+through ngspice's transient fallback, which runs 5 ms of settling. It labels
+every row of ``signoff/tonal.toml`` "on the schematic" because
+``tonal_bias``, ``tonal_divider`` and ``tonal_cout`` have no layout, and its
+note names those three cells and the kit's inverter that drives ``range_hi``
+in the testbenches. ``tonal_core`` is simulated from its extracted layout in
+every row.

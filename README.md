@@ -106,9 +106,15 @@ The project's own rows were met in the same run.
 The loop, load-step, range and start-up figures are the worse of two runs,
 with no capacitance outside the macro and with 20 pF. All three planted
 faults of the configuration were caught. The run notes that several benches
-reached their operating points only through ngspice's transient fallback,
-and it calls every row "on the schematic", although every run's netlist
-holds the extracted core (a 'tool:' row on `signoff/pending`).
+reached their operating points only through ngspice's transient fallback.
+
+Every row simulates `tonal_core` from its extracted layout, and
+`tonal_bias`, `tonal_divider` and `tonal_cout` from their schematics,
+because only the core is drawn. signoff labels a row of a configuration of
+kind models "on the schematic" whenever one of its cells has no layout, and
+its note names those three cells and the kit's inverter that drives
+`range_hi` in the testbenches. The label therefore marks the blocks that are
+not drawn, and it is the command's wording, not a fault.
 
 `signoff run signoff/tonal_core.toml` ends SIGNOFF PASS: DRC with the kit's
 decks, LVS (70 devices and 7 ports), extraction (511 fF of wiring), the
