@@ -114,7 +114,7 @@ The figures of section 4 hold over the conditions in the following table.
    * - Load, low range
      - 40 nA
      - 100 nA
-     - stable with no load, see section 7.2
+     - no load reported, see section 7.2
    * - Load, high range
      - 0.5 uA
      - 5 uA
@@ -498,11 +498,13 @@ quiescent current.
 7.2 Light loads
 ---------------
 
-The low range is stable with the divider as its only load, with
-27.9 degrees (ss_cold) of phase margin at worst; that case is reported, not
-specified. Below 0.5 uA the high range's tail follows a 1/100 replica of the
-pass current, so the range crosses like the low range: 46.8 degrees at 100 nA
-and 36.1 degrees at 40 nA.
+With the divider as its only load, the low range has a phase margin of
+27.9 degrees at worst over the sign-off corners (ss_cold, extracted core,
+sign-off run of section 4) and 26.0 degrees at the ss_hot crossing (ss,
+1.08 V, 70 C, wcs passives, extracted core, ``make crossings``). That case
+is reported and not specified. Below 0.5 uA the high range's tail follows a
+1/100 replica of the pass current, so the range crosses like the low range:
+46.8 degrees at 100 nA and 36.1 degrees at 40 nA.
 
 7.3 Start-up and brown-out
 --------------------------

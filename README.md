@@ -39,12 +39,13 @@ The macro has five pins, listed in the following table.
 | `vout` | output | 0.600 V | regulated output, 50 pF on chip, at most 20 pF more outside |
 | `range_hi` | input | CMOS at `vdd` | 0 selects the low range, 1 the high range |
 
-The loads that the loop bench covers are given below. The low range is
-specified from 40 nA and is stable with no load outside, where its margin is
-reported only. The high range is specified from 0.5 uA, and it is held to at
-least 30 degrees down to 40 nA, so `range_hi` may rise before the active load
-starts. The margins are those of the extracted core in the sign-off run of
-section 2.
+The loads that the loop bench covers are given below, with the margins of
+the extracted core in the sign-off run of section 2. The low range is
+specified from 40 nA. With no load outside its margin is reported only, and
+the ss_hot crossing (ss, 1.08 V, 70 C, wcs passives, extracted core,
+`make crossings`) gives 26.0 degrees there. The high range is specified from
+0.5 uA, and it is held to at least 30 degrees down to 40 nA, so `range_hi`
+may rise before the active load starts.
 
 | Range | Specified load | Least load with a margin held by a row | Worst margin there |
 |---|---|---|---|
