@@ -548,7 +548,7 @@ The items below are open and listed on ``signoff/pending``.
 - Supply rejection at 10 kHz, a stretch row, is 0.50 dB against 20 dB.
   Above the crossover Cc holds the gate to ``vout``, and 20 dB would need
   about 130 pF from the gate to ``vdd`` or 700 pF at ``vout``.
-- The amplifier's gain is 23.6 to 34.4 dB against the plan's 43.5 dB. Every
+- The amplifier's gain is 23.6 to 34.4 dB against a target of 43.5 dB. Every
   row is met with it.
 - The kit's DRC deck checks LU.b and the wide-metal spacing only in part,
   so ``layout/check_rules.py`` measures both in full.

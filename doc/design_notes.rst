@@ -20,7 +20,7 @@ The cause is the ratio itself: the specification's two-thirds point leaves
 about 5 degrees for the right-half-plane zero and the other poles. The tail
 was lowered to 12 nA (three units), which puts the ratio at 0.54 at tt and
 0.73 at ff_hot, and keeps 48.5 degrees at ff_hot with 20 pF outside the macro
-(sign-off run on the schematic). The plan's 50 degree budget for extraction
+(sign-off run on the schematic). The budget of 50 degrees before extraction
 is therefore missed by 1.5 degrees at ff_hot, and the layout must be watched
 for added gate and output capacitance.
 
@@ -76,14 +76,14 @@ conducts, and a load made with max() has a kink at 0 V that stalled the time
 step. The fixture's load now fades in smoothly with tanh above 0.1 V and is
 at its full value at 0.6 V.
 
-1.7 Amplifier gain below the plan
-=================================
+1.7 Amplifier gain below its target
+===================================
 
-The amplifier gain is 41 (32 dB) at tt in the ``openloop`` bench, against the
-plan's 150 (``signoff sim`` on the schematic). The L=2u NMOS pair has gm/gds
-of about 40 at 3.5 nA a side, and longer channels help little (49 at 4u, 73
-at 8u, plain ngspice on single devices at tt). Every locked row is met
-with this gain (line regulation 0.14 mV worst, sign-off run), so the gap is
+The amplifier gain is 41 (32 dB) at tt in the ``openloop`` bench
+(``signoff sim`` on the schematic), against a target of 150 (43.5 dB). The
+L=2u NMOS pair has gm/gds of about 40 at 3.5 nA a side, and longer channels
+help little (49 at 4u, 73 at 8u, plain ngspice on single devices at tt).
+Every locked row is met with this gain (line regulation 0.14 mV worst, sign-off run), so the gap is
 kept on the pending list until a cascode is weighed against the headroom.
 
 1.8 NMOS core in the reference

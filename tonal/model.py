@@ -3,7 +3,9 @@
 # ==============================================================================
 """Output error and noise of the TONAL regulator from its block parameters.
 
-Symbols follow the architecture's model section. SI units: V, A, S, Ohm, Hz.
+A is the amplifier gain, k the share of a vdd step that the pass gate
+follows, gm2 and gds2 the pass device's conductances, G_L the load and
+divider conductance and beta the divider ratio. SI units: V, A, S, Ohm, Hz.
 The parameters come from the model's command bench (tonal.model_bench),
 which measures them as port and labelled-net ratios with the loop opened
 for AC only.
