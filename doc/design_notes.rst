@@ -279,6 +279,23 @@ benches warn that their operating points converged only through ngspice's
 transient fallback, which note 2.6 sets to 5 ms. ``signoff run
 signoff/tonal_core.toml`` passed DRC, LVS, extraction and its own row.
 
+3.1 Floating nodes at the ends of Rz
+====================================
+
+The extracted core (``signoff extract signoff/tonal_core.toml``) holds two
+nets that reach only capacitors, ``net_123_35_78`` and ``net_124_95_78``.
+Magic names a net after its lowest corner, here the lower end of each of
+Rz's two units, but the nets are no metal. Magic extracts the body of each
+rhigh unit as a node of its own with its capacitance to the substrate
+(3.6 fF) and to the wires beside it (0.03 to 0.33 fF), and the resistor's
+card leaves that node unconnected. The drawn core has no metal near Rz that
+is off ``gate``, ``xmiller_rc`` or the node between the units (every shape
+of the GDS there was checked). The kit's rhigh model already places each
+unit's capacitance to the substrate at its two ends, so the floating copies
+only couple the nets beside them through series capacitors below 0.1 fF,
+and the DC solution is the same without them (note 3.2). Nothing was
+removed from the layout.
+
 4. The model
 ============
 
