@@ -296,6 +296,48 @@ only couple the nets beside them through series capacitors below 0.1 fF,
 and the DC solution is the same without them (note 3.2). Nothing was
 removed from the layout.
 
+3.2 Singular matrix and vmax warnings at the operating point
+============================================================
+
+At ss_cold every operating point of ``loop`` (``signoff sim
+signoff/tonal.toml loop --corner ss_cold``, extracted core) fails in Newton,
+gmin stepping and source stepping, and ngspice takes its transient operating
+point, which gives 0.600 V at ``vout`` with ``release`` at ``vdd``. On the
+way the log reports a singular matrix at a node between two rhigh units, and
+the r3_cmc model warns that V(i1,c) or V(i2,c) exceeds vmax. The model
+bench's closed-loop start decks show the same at every corner, at the
+divider's inner nodes, at the two nodes of Rz (``xmiller_rc`` and the node
+between its two units) and at the model's own contact nodes.
+
+Both messages come from Newton iterates that run away during the failed DC
+solve, not from the circuit. The kit's card leaves vmax at its default of
+9.9e9 V, so the warning appears only on such iterates. Far above its rating
+a rhigh unit saturates in velocity (a 30 um unit with wcs passives carries
+at most about 0.12 A, so at 10 GV its conductance is about 7e5 times below
+its small-signal value). A node that is reached only through rhigh units is
+then left with almost no conductance, which ngspice reports as a singular
+pivot.
+
+The runaway itself was traced in plain ngspice on scratch copies of the loop
+deck's first case (low range, 40 nA, ss_cold). With linear resistors in
+place of the rhigh units the singular matrix is gone but the DC solve still
+fails, and it also fails with an ideal 4 nA source in place of the
+reference, without the two floating nodes of note 3.1, without the
+extracted capacitors and without the extracted junction areas. The same
+deck with the schematic core converges by gmin stepping in 3 s. With a
+nodeset on every node the extracted core converges at once with neither
+message, which is how the model's open-loop decks avoid the fallback (note
+4.2). Nodesets on ``vout``, ``fb``, ``ib``, ``gate`` and ``release`` alone,
+or on the reference's or the core's nodes alone, do not suffice. The part of
+the circuit that starts the runaway was not isolated further.
+
+Nothing in the circuit needs to change for these messages. The point that
+the fallback returns is the regulating one. The post scripts refuse a point
+with ``release`` low or ``vout`` out of band, and the model bench refuses an
+open-loop point with ``release`` low. A bench that must avoid the fallback
+needs a nodeset on every node, as the model bench passes from its
+closed-loop start.
+
 4. The model
 ============
 
