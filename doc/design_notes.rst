@@ -456,6 +456,19 @@ corners, like the accuracy rows. This raised the run's fault check from 132 s
 to 1042 s, since the divider fault reruns the maximum row with 30 samples at
 each corner, and ``make test`` from 8.5 to 27 minutes on 8 cores.
 
+The divider fault now aims at two own rows on the nominal sample,
+``model_vout_nom_min`` and ``model_vout_nom_max``, which judge the same
+figures without samples at all four corners, so the fault reruns one model
+run a corner instead of 30. The 30-sample rows are unchanged, and the full
+run gains no simulation because the model bench already runs at every corner
+for the locked model rows. The fault's rerun was timed on configurations
+that held only the divider fault, on 8 cores shared with other runs. Aimed
+at ``model_vout_max`` (``signoff run --only faults`` at commit 9118a4c), the
+faulted copy's row took 743 s. Aimed at ``model_vout_nom_max`` (``signoff
+run --only faults,spec`` with the model bench and the two nominal rows
+alone), it took 98 s and failed at 0.699 V at tt, with all four corners
+above 0.630 V. The clean rows read 0.596 to 0.600 V in that run.
+
 4.7 Noise analysis that lost its operating point
 ================================================
 
