@@ -415,3 +415,144 @@ PASS: 28 rows met at the four corners on the extracted core, the stretch row
 ``psrr_10k`` missed (note 4.5), and all three planted faults caught.
 ``signoff/tonal_core.toml`` also passed. The datasheet and the README carry
 this run's figures.
+
+6. Fast supply steps
+====================
+
+A supply step of 1.08 to 1.32 V with 10 us edges carried the output out of
+the 5 % window. Above the crossover Cc holds the pass gate to ``vout``, so the
+step appears across the pass device's source and gate, and the amplifier can
+move the gate only at I_tail / Cc. The ``line_step`` bench runs the step up at
+0.7 ms and down at 1.2 ms in both ranges (40 nA and 500 nA) with 0 and 20 pF
+outside. Its figures below come from ``signoff sim signoff/tonal.toml
+line_step --corner C --schematic`` unless a note says otherwise, and the
+attempts were first tried as plain ngspice runs of prototype netlists of the
+schematic core at tt, with the steps at 1.0 and 1.6 ms.
+
+6.1 Supply-step paths
+=====================
+
+``tonal_step`` holds two paths on the pass gate. The rising path senses
+``vdd`` with 0.3 pF from a PMOS diode to ``vss``. A rising supply charges the
+capacitor through the diode, and forty copies of the diode source that
+current into the gate, so the gate gains about 40 x 0.3 pF of coupling to
+``vdd`` against the 10 pF of Cc. The falling path senses ``vdd`` with 0.3 pF
+on the source of a common-gate NMOS biased from ``ib``. A falling supply
+pulls that source down, and the common-gate current is mirrored into twenty
+NMOS copies that sink from the gate. Each path has a detector, a copy of its
+sense diode against two stacked tail units, and its output flows only
+through a switch that the detector closes. At rest no current reaches the
+gate, so the loop's small-signal path is unchanged apart from the two
+switches' drain capacitance. Each sense diode carries about 0.5 nA from ten
+stacked tail units, which sets how far the sensed node must move before the
+output current grows. The detectors fire at about four times that bias.
+
+The hold's pull-up MPU was 1u/0.13u. The hold's release node lags a rising
+supply by up to the full step and recovers at about 1.3 mV/us, and during
+that time MPU conducted about 0.2 uA into the gate at ff_hot. It also leaked
+1.3 nA into the gate at rest at ff_hot. MPU is now 1u/1u. This alone raised
+the high range's lowest output after the rising step at ff_hot from 0.510 V
+to 0.586 V and its low-range output at ff_hot from 0.595 V to 0.601 V
+(prototype netlist, plain ngspice). Start-up still holds the gate, with a
+peak of 0.614 V and 535 us to regulation at ss_cold. The hold is not
+re-armed by the falling step, because ``tap`` stays at 0.54 V above ``vref``.
+Its release node briefly sits up to 82 mV above ``vdd`` on the way down,
+which only turns MPU further off.
+
+6.2 Attempts
+============
+
+Each attempt is given with its figures at tt, in the low range, from the
+prototype netlist in plain ngspice, against 0.793 V and 0.487 V for the
+unchanged schematic.
+
+- A capacitor of 5 pF from ``vdd`` to the gate gave 0.778 V and 0.490 V. It
+  tracks only Cff / (Cff + Cc) of a step and lowers the output pole, so it
+  was dropped.
+- A sense diode with 0.3 pF to ``vss`` and ten copies into the gate, with no
+  switch, cut the rising peak to 0.626 V, but its 5 nA of rest current into
+  the gate moved the low-range output to 0.559 V. A matched sink from ``ib``
+  restored the output (peak 0.667 V) at 7.7 nA of added supply current.
+- A falling path sensed through a PMOS diode whose source was ``vout`` made
+  a positive loop through the output, and the output latched at 1.08 V after
+  the falling step.
+- The switched paths of note 6.1 with detectors at twice the bias gave
+  0.663 V at tt, but at ff_hot the gate was driven past its new level after
+  each step (0.42 V in the high range after the rise, 0.80 V in the low range
+  after the fall). Part of that was MPU, and the detectors now fire at four
+  times the bias.
+- Raising the tail through the start-up boost while the rising detector
+  fires gave 0.688 V and 0.528 V, because the extra charge arrives after the
+  peak.
+- A second 0.3 pF from the rising sense node to the gate, so that the path
+  answers the gate's lag rather than the supply, gave 0.679 V.
+- Twenty stacked units for each bias brought the added current to 2.0 nA at
+  ff_hot, but the high range then fell to 0.483 V after the falling step
+  at tt.
+
+6.3 Results
+===========
+
+The following table compares the output through the steps before and after
+the repair, over all four cases of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, before
+     - Highest, before
+     - Lowest, after
+     - Highest, after
+     - Settling, after
+   * - tt
+     - 0.415 V
+     - 0.793 V
+     - 0.548 V
+     - 0.678 V
+     - 269 us
+   * - ss_cold
+     - 0.418 V
+     - 0.803 V
+     - 0.538 V
+     - 0.666 V
+     - 281 us
+   * - ff_hot
+     - 0.435 V
+     - 0.720 V
+     - 0.544 V
+     - 0.694 V
+     - 243 us
+   * - ff_wcs
+     - 0.440 V
+     - 0.708 V
+     - 0.553 V
+     - 0.674 V
+     - 310 us
+
+The figures before the repair at tt and ss_cold come from the same steps
+0.6 ms apart with no external capacitance, because with 0.5 ms between the
+edges the output at tt and ss_cold had not settled before the falling edge
+and the bench's measurement fails. ``line_step_max`` is missed at every
+corner, by the low range's rising step, and ``line_step_min`` at ss_cold by
+2.4 mV. The rising path delivers most of its charge only after its sense
+node has moved by the logarithm of its current over the bias, about 100 mV
+at 0.5 nA, while the pass current grows by e for every 33 mV of lost
+source-gate voltage. A larger bias or a second gain stage would shorten that
+lag but costs more static current than the low range has left.
+
+Steps of 50 mV and less do not fire the detectors, and their outputs are
+the same before and after the repair. The largest step with 10 us edges that keeps the output within 0.570 to 0.630 V is 40 mV, before
+and after the repair (0.628 V at tt and 0.627 V at ff_hot in the low range at
+40 nA, against 0.635 V for 50 mV at tt and 0.636 V at ss_cold).
+
+The paths add 1.9 nA to the low range's quiescent current at tt (67.2 to
+69.1 nA) and 4.0 nA at ff_hot (133.0 to 137.0 nA, ``iq`` at 1.32 V), twice
+the 2 nA planned for them, because the stacked bias units carry about 50 %
+more at ff_hot and 1.32 V. Every other row held on the schematic: the worst
+locked phase margin is 46.9 degrees at ff_wcs (47.2 before), ``pm_hi40``
+31.4 and ``pm_edge`` 43.6 degrees there, the loop ratio 0.66 (0.66 before),
+the start-up peak 0.617 V and the brown-out return 499 us at ss_cold (479
+before). Supply rejection at 10 kHz is 1.08 dB at tt and 0.36 dB at ff_hot
+(0.50 before). The paths are off in small signal, so the change at ff_hot
+comes from the resized MPU.

@@ -33,6 +33,8 @@ SUPPLY_GOOD = 1.08 - 1e-3
 WINDOW = 0.030
 CC_OVER_CL = 10.0 / 50.0
 DIP_START = 1.0e-3
+STEP_EDGES = (0.70e-3, 1.20e-3)
+STEP_END = 1.70e-3
 
 
 # ------------------------------------------------------------------------------
@@ -204,6 +206,24 @@ def brownout(folder):
     emit("vout_peak", max(peaks))
 
 
+def line_step(folder):
+    """Output extremes from the rising edge on, and settling after each edge."""
+    lowest, highest, worst_settle = np.inf, -np.inf, 0.0
+    rise, fall = STEP_EDGES
+    for path in records(folder, "line_step_*.txt"):
+        t, vout, vdd, tail_on = supply_transient(path)
+        settled(t, vout, tail_on, rise - BEFORE, rise)
+        highest = max(highest, measure.peak(t, vout, rise, STEP_END))
+        lowest = min(lowest, -measure.peak(t, -vout, rise, STEP_END))
+        for edge, stop in ((rise, fall), (fall, STEP_END)):
+            worst_settle = max(worst_settle, measure.settling_time(
+                t, vout, edge, SETTLE_BAND, t_stop=stop))
+        settled(t, vout, tail_on, STEP_END - BEFORE, STEP_END)
+    emit("vout_min", lowest)
+    emit("vout_max", highest)
+    emit("settle_us", 1e6 * worst_settle)
+
+
 def loop(folder):
     margins = {}
     columns = [VOUT, "v(xcore.release)", VDD, "v(iset)", "v(range_hi)"]
@@ -293,6 +313,7 @@ BENCHES = {
     "iq": iq,
     "startup": startup,
     "brownout": brownout,
+    "line_step": line_step,
     "loop": loop,
     "psrr": psrr,
     "openloop": openloop,

@@ -33,6 +33,11 @@ C {tonal_pass.sym} 800 0 0 0 {name=xpass}
 C {lab_pin.sym} 800 -60 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 720 0 0 0 {name=l15 lab=gate}
 C {lab_pin.sym} 880 0 0 1 {name=l16 lab=vout}
+C {tonal_step.sym} 1100 200 0 0 {name=xstep}
+C {lab_pin.sym} 1100 140 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 1100 260 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 1020 200 0 0 {name=l81 lab=ib}
+C {lab_pin.sym} 1180 200 0 1 {name=l82 lab=gate}
 C {tonal_miller.sym} 800 200 0 0 {name=xmiller}
 C {lab_pin.sym} 720 200 0 0 {name=l17 lab=gate}
 C {lab_pin.sym} 880 200 0 1 {name=l18 lab=vout}
@@ -61,12 +66,12 @@ C {lab_pin.sym} 280 700 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 320 730 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 320 700 0 1 {name=l35 lab=vss}
 T {off-state leak holds release low with no tail current, short L leaks least} 340 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPU l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 580 500 0 0 {name=l37 lab=release}
 C {lab_pin.sym} 620 530 0 1 {name=l38 lab=gate}
 C {lab_pin.sym} 620 500 0 1 {name=l39 lab=vdd}
-T {gate pull-up until the tail runs, 1u to drag the gate up with a 10 us supply edge} 640 530 0 0 0.2 0.2 {}
+T {gate pull-up until the tail runs, L=1u: leaks 0.1 nA, not 1.3 nA, at ff_hot and stays weak while release lags a supply step} 640 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CREL model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l44 lab=release}
 C {lab_pin.sym} 300 930 0 0 {name=l45 lab=vss}
