@@ -433,13 +433,16 @@ schematic core at tt, with the steps at 1.0 and 1.6 ms.
 =====================
 
 ``tonal_step`` holds two paths on the pass gate. The rising path senses
-``vdd`` with 0.3 pF from a PMOS diode to ``vss``. A rising supply charges the
-capacitor through the diode, and forty copies of the diode source that
-current into the gate, so the gate gains about 40 x 0.3 pF of coupling to
-``vdd`` against the 10 pF of Cc. The falling path senses ``vdd`` with 0.3 pF
-on the source of a common-gate NMOS biased from ``ib``. A falling supply
-pulls that source down, and the common-gate current is mirrored into twenty
-NMOS copies that sink from the gate. Each path has a detector, a copy of its
+``vdd`` with 0.6 pF from a PMOS diode to ``vss``. A rising supply charges the
+capacitor through the diode, and an output device of sixteen fingers, each
+the size of the diode, sources sixteen times that current into the gate, so
+the gate gains about 16 x 0.6 pF of coupling to ``vdd`` against the 10 pF of
+Cc. The falling path senses ``vdd`` with 0.3 pF on the source of a
+common-gate NMOS biased from ``ib``. A falling supply pulls that source down,
+and the common-gate current is mirrored into 21 NMOS copies that sink from
+the gate. The rising output's fingers are 1u/1u like its diode, because a
+single wide finger mirrors with a much larger ratio than its width in weak
+inversion and overdrove the gate. Each path has a detector, a copy of its
 sense diode against two stacked tail units, and its output flows only
 through a switch that the detector closes. At rest no current reaches the
 gate, so the loop's small-signal path is unchanged apart from the two
@@ -490,11 +493,52 @@ unchanged schematic.
   ff_hot, but the high range then fell to 0.483 V after the falling step
   at tt.
 
+An attempt to move the rising path's charge earlier followed. Each variant
+was tried first at tt, ff_hot and ss_cold in plain ngspice on a copy of the
+schematic netlist, in the cases without external capacitance.
+
+- Less sense capacitance with more gain (0.15 pF with 80 copies, 0.1 pF with
+  120) made the sensed current too small beside the bias. The detector fired
+  later and the peak rose to 0.70 to 0.80 V at tt.
+- More sense capacitance with less gain fired the detector sooner. At
+  0.6 pF the low range's peak at tt fell from 0.678 to 0.668 V with twenty
+  fingers and to 0.671 V with sixteen, and 1.2 pF with ten fingers gave
+  0.673 V.
+- Detectors at about three and 2.5 times the bias (three and four stacked
+  sink units) brought the peak at tt to 0.666 and 0.664 V, but after the
+  rising step the gate was driven past its level, and the high range fell
+  to 0.50 and 0.49 V at ff_hot. Twenty fingers at 0.6 pF did the same
+  (0.528 V).
+- A 1 pF capacitor from ``vdd`` to the gate beside the paths lowered the
+  peak by 3 mV only.
+- Twenty stacked bias units on each path cut the added current by 1.6 nA at
+  ff_hot but raised the low range's peak there from 0.674 to 0.688 V.
+- On the falling side, 26 fingers raised the lowest output at ss_cold from
+  0.537 to 0.556 V but drove the gate too far at ff_hot (0.714 V after the
+  falling step). With 22 and 23 fingers in one device the sign-off run at
+  ss_cold stopped at the falling step with a time step too small at
+  ``vref``. With 21 fingers, and with both output devices fingered, the
+  ``line_step`` and ``brownout`` runs at ss_cold stopped the same way near
+  16 us, as the supply comes up. The falling side is therefore kept as 21
+  separate copies, and every run listed below completes.
+
+The kept version has 0.6 pF with one output device of sixteen fingers on
+the rising side and 21 copies on the falling side. Its device count falls
+from 104 to 66.
+
+The rise of the output has a floor that no gate drive removes. For the gate
+to follow a rising supply it must rise by the full 240 mV, and through Cc
+that lifts the output by about Cc / (Cc + CL), some 40 mV with no external
+capacitance. In the low range the 40 nA load then pulls the output down at
+0.8 mV/us at most. Any delay of the gate adds pass current on top, and any
+overshoot of the gate lifts the output further through Cc.
+
 6.3 Results
 ===========
 
 The following table compares the output through the steps before and after
-the repair, over all four cases of each corner.
+the repair, over all four cases of each corner. The figures after the repair
+are from the kept version of note 6.2.
 
 .. list-table::
    :header-rows: 1
@@ -508,51 +552,61 @@ the repair, over all four cases of each corner.
    * - tt
      - 0.415 V
      - 0.793 V
-     - 0.548 V
-     - 0.678 V
-     - 269 us
+     - 0.552 V
+     - 0.674 V
+     - 278 us
    * - ss_cold
      - 0.418 V
      - 0.803 V
-     - 0.538 V
-     - 0.666 V
-     - 281 us
+     - 0.543 V
+     - 0.663 V
+     - 294 us
    * - ff_hot
      - 0.435 V
      - 0.720 V
-     - 0.544 V
-     - 0.694 V
-     - 243 us
+     - 0.548 V
+     - 0.682 V
+     - 254 us
    * - ff_wcs
      - 0.440 V
      - 0.708 V
-     - 0.553 V
-     - 0.674 V
-     - 310 us
+     - 0.559 V
+     - 0.669 V
+     - 324 us
 
 The figures before the repair at tt and ss_cold come from the same steps
 0.6 ms apart with no external capacitance, because with 0.5 ms between the
 edges the output at tt and ss_cold had not settled before the falling edge
-and the bench's measurement fails. ``line_step_max`` is missed at every
-corner, by the low range's rising step, and ``line_step_min`` at ss_cold by
-2.4 mV. The rising path delivers most of its charge only after its sense
-node has moved by the logarithm of its current over the bias, about 100 mV
+and the bench's measurement fails. The figures after the repair come from
+``signoff sim signoff/tonal.toml line_step --corner C --schematic`` at each
+corner. ``line_step_max`` is still missed at every corner, by the low
+range's rising step, and ``line_step_min`` is now met at every corner, by
+2.8 mV at ss_cold. The first cut of note 6.1, with 0.3 pF, forty copies and
+twenty sink copies, peaked at 0.678, 0.666, 0.694 and 0.674 V and fell to
+0.538 V at ss_cold. The rising path delivers most of its charge only after
+its sense node has moved by the logarithm of its current over the bias, about 100 mV
 at 0.5 nA, while the pass current grows by e for every 33 mV of lost
 source-gate voltage. A larger bias or a second gain stage would shorten that
 lag but costs more static current than the low range has left.
 
-Steps of 50 mV and less do not fire the detectors, and their outputs are
-the same before and after the repair. The largest step with 10 us edges that keeps the output within 0.570 to 0.630 V is 40 mV, before
-and after the repair (0.628 V at tt and 0.627 V at ff_hot in the low range at
-40 nA, against 0.635 V for 50 mV at tt and 0.636 V at ss_cold).
+Steps of 50 mV and less do not fire the detectors, so their outputs were
+the same before and after the first cut. The largest step with 10 us edges
+that keeps the output within 0.570 to 0.630 V is 40 mV, before and after
+the first cut (0.628 V at tt and 0.627 V at ff_hot in the low range at
+40 nA, against 0.635 V for 50 mV at tt and 0.636 V at ss_cold). These small
+steps were not run again for the kept version.
 
-The paths add 1.9 nA to the low range's quiescent current at tt (67.2 to
-69.1 nA) and 4.0 nA at ff_hot (133.0 to 137.0 nA, ``iq`` at 1.32 V), twice
-the 2 nA planned for them, because the stacked bias units carry about 50 %
-more at ff_hot and 1.32 V. Every other row held on the schematic: the worst
-locked phase margin is 46.9 degrees at ff_wcs (47.2 before), ``pm_hi40``
-31.4 and ``pm_edge`` 43.6 degrees there, the loop ratio 0.66 (0.66 before),
-the start-up peak 0.617 V and the brown-out return 499 us at ss_cold (479
-before). Supply rejection at 10 kHz is 1.08 dB at tt and 0.36 dB at ff_hot
-(0.50 before). The paths are off in small signal, so the change at ff_hot
-comes from the resized MPU.
+The paths add 1.7 nA to the low range's quiescent current at tt (67.2 to
+68.9 nA) and 3.7 nA at ff_hot (133.0 to 136.7 nA), from ``signoff sim
+signoff/tonal.toml iq --corner C --schematic`` at 1.32 V. That is still
+about twice the 2 nA planned for them at ff_hot, because the stacked bias
+units carry about 50 % more at ff_hot and 1.32 V. The other rows were run
+again for the kept version with ``signoff sim signoff/tonal.toml BENCH
+--corner C --schematic`` and held. The worst locked phase margin is 46.9
+degrees at ff_wcs (47.2 before the paths), with ``pm_hi40`` 31.4 and
+``pm_edge`` 43.6 degrees there, and 48.5, 31.5 and 41.3 degrees at ff_hot.
+The start-up peak is 0.615 V with 535 us to regulation at ss_cold, and the
+brown-out return is 499 us at ss_cold (479 before the paths). The loop
+ratio 0.66 (0.66 before) and the supply rejection at 10 kHz, 1.08 dB at tt
+and 0.36 dB at ff_hot (0.50 before), are from the first cut. The paths are
+off in small signal, so the change at ff_hot comes from the resized MPU.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tonal_step.sch  pass gate paths for fast supply steps} -200 -420 0 0 0.4 0.4 {}
-T {each path senses vdd through 0.3 pF and drives the gate only while its detector fires} -200 -370 0 0 0.25 0.25 {}
+T {each path senses vdd through a small capacitor and drives the gate only while its detector fires} -200 -370 0 0 0.25 0.25 {}
 T {no output current at rest, so the loop's small-signal path is unchanged} -200 -340 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -240 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 -200 0 1 {name=p2 lab=vss}
@@ -18,10 +18,10 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=u}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=u}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
 T {sense diode, 1u/1u: carries the 0.3 pF charging current} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CU model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CU model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l5 lab=u}
 C {lab_pin.sym} 0 130 0 0 {name=l6 lab=vss}
-T {0.3 pF to vss: u lags a rising vdd, 40 x 0.3 pF near Cc} 20 130 0 0 0.2 0.2 {}
+T {0.6 pF to vss: u lags a rising vdd, the large sense current fires MUT early} 20 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MUB[9:0] l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l7 lab=u,ub[8:0]}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=ib}
@@ -51,12 +51,12 @@ C {lab_pin.sym} 580 100 0 0 {name=l24 lab=udet}
 C {lab_pin.sym} 620 130 0 1 {name=l25 lab=uin,vss}
 C {lab_pin.sym} 620 100 0 1 {name=l26 lab=vss}
 T {inverter, stacked pull-down to cut its off-state leakage} 640 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MUO[39:0] l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MUO l=1u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 880 -100 0 0 {name=l28 lab=u}
 C {lab_pin.sym} 920 -70 0 1 {name=l29 lab=ua}
 C {lab_pin.sym} 920 -100 0 1 {name=l30 lab=vdd}
-T {40 copies of MUD: 40 x 0.3 pF of gain, no current while MUS is open} 940 -70 0 0 0.2 0.2 {}
+T {16 fingers of MUD's size: 16 x 0.6 pF, more overdrives the gate at ff_hot} 940 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MUS l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l31 lab=ua}
 C {lab_pin.sym} 880 100 0 0 {name=l32 lab=udet_b}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 1780 700 0 0 {name=l74 lab=fz}
 C {lab_pin.sym} 1820 730 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1820 700 0 1 {name=l76 lab=vss}
 T {mirror diode} 1840 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MZO[19:0] l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MZO[20:0] l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 670 0 1 {name=l77 lab=fa}
 C {lab_pin.sym} 2080 700 0 0 {name=l78 lab=fz}
 C {lab_pin.sym} 2120 730 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2120 700 0 1 {name=l80 lab=vss}
-T {20 copies: 20 x 0.3 pF, below the rising side because the amplifier helps a fall} 2140 730 0 0 0.2 0.2 {}
+T {21 copies of MZD: 26 overdrive the gate at ff_hot, 20 let ss_cold sag} 2140 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MZS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l81 lab=gate}
 C {lab_pin.sym} 2080 500 0 0 {name=l82 lab=fdet}
