@@ -11,6 +11,7 @@ TONAL brownout: supply dips to 0.5 V and to 0 V for 100 us, both ranges
 vsup     vdd       0    pwl(0 0 10u {vdd} 1.0m {vdd} 1.01m {vdip} 1.11m {vdip} 1.12m {vdd})
 vlogic   vlogic    vdd  0
 vsel     sel_b     0    pwl(0 0 10u {vdd*sel})
+vburst   burst_b   0    pwl(0 0 10u {vdd})
 viset    iset      0    {iload}
 
 .control

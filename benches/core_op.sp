@@ -5,11 +5,12 @@ TONAL core_op: operating point of the core alone, loop closed by an ideal divide
 * An ideal 5:6 divider closes the loop, so the core regulates vout on its own
 * devices with the low range's minimum load.
 
-xdut     vdd       0         ib    range_hi  vref  vfb   vout  tonal_core
+xdut     vdd       0         ib    range_hi  vref  vfb   vout  burst  tonal_core
 
 vsup     vdd       0    {vdd}
 iib      vdd       ib   4n
 vrange   range_hi  0    0
+vburst   burst     0    0
 vvref    vref      0    {vref}
 efb      vfb       0    vout  0  0.8333
 iload    vout      0    40n

@@ -10,6 +10,7 @@ TONAL iq: quiescent current at each range's minimum load
 vsup     vdd       0    {vdd}
 vlogic   vlogic    0    {vdd}
 vsel     sel_b     0    pwl(0 {vdd} 0.6m {vdd} 0.6001m 0)
+vburst   burst_b   0    {vdd}
 viset    iset      0    pwl(0 40n 0.6m 40n 0.601m 500n)
 
 .control

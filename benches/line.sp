@@ -9,6 +9,7 @@ TONAL line: supply sweep, low range, 100 nA
 vsup     vdd       0    {vdd}
 vlogic   vlogic    0    {vdd}
 vsel     sel_b     0    {vdd}
+vburst   burst_b   0    {vdd}
 viset    iset      0    100n
 
 .control

@@ -9,15 +9,16 @@ TONAL loop: loop gain broken at fb, four loads and the mode edge
 .include $ROOT/benches/tonal_stimulus.spice
 .param cext=1f sel=1 iload=40n
 
-* supplies and range select
+* supplies and selects
 vsup     vdd       0         {vdd}
 vlogic   vlogic    0         {vdd}
 vsel     sel_b     0         {vdd*sel}
+vburst   burst_b   0         {vdd}
 viset    iset      0         {iload}
 
 * regulator, opened at fb
 xbias    vdd       0         ib                                  tonal_bias
-xcore    vdd       0         ib  range_hi  vref  vfb  vout       tonal_core
+xcore    vdd       0         ib  range_hi  vref  vfb  vout  burst  tonal_core
 xdivider vout      fb        0                                   tonal_divider
 xcout    vout      0                                             tonal_cout
 vprobe   vfb       fb        dc 0 ac 1

@@ -10,15 +10,16 @@ TONAL model: regulator closed, operating point for the open-loop runs
 .include $ROOT/benches/tonal_stimulus.spice
 .param cext=1f
 
-* supplies and range select
+* supplies and selects
 vsup     vdd       0         {vsupply}
 vlogic   vlogic    0         {vsupply}
 vsel     sel_b     0         {vsupply*sel}
+vburst   burst_b   0         {vsupply}
 viset    iset      0         {iload}
 
 * regulator
 xbias    vdd       0         ib                                  tonal_bias
-xcore    vdd       0         ib  range_hi  vref  fb   vout       tonal_core
+xcore    vdd       0         ib  range_hi  vref  fb   vout  burst  tonal_core
 xdivider vout      fb        0                                   tonal_divider
 xcout    vout      0                                             tonal_cout
 

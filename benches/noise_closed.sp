@@ -12,6 +12,7 @@ TONAL noise_closed: output noise of the closed regulator, both ranges
 vsup     vdd       0    {vdd}
 vlogic   vlogic    0    {vdd}
 vsel     sel_b     0    {vdd*sel}
+vburst   burst_b   0    {vdd}
 viset    iset      0    {iload}
 
 .control

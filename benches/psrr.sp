@@ -10,6 +10,7 @@ TONAL psrr: supply rejection, low range at 40 and 100 nA
 vsup     vdd       0    dc {vdd} ac 1
 vlogic   vlogic    vdd  0
 vsel     sel_b     vlogic 0
+vburst   burst_b   vlogic 0
 viset    iset      0    {iload}
 
 .control

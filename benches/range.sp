@@ -9,6 +9,7 @@ TONAL range: range change at 100 nA, low to high to low
 vsup     vdd       0    {vdd}
 vlogic   vlogic    0    {vdd}
 vsel     sel_b     0    pwl(0 {vdd} 0.2m {vdd} 0.2001m 0 0.8m 0 0.8001m {vdd})
+vburst   burst_b   0    {vdd}
 viset    iset      0    100n
 
 .control

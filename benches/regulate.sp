@@ -12,6 +12,7 @@ vlogic   vlogic    0    pwl(0 0 10u {vdd})
 
 * low range 40 nA, 100 nA, then high range 500 nA, 5 uA
 vsel     sel_b     0    pwl(0 0 10u {vdd} 1.5m {vdd} 1.5001m 0)
+vburst   burst_b   0    pwl(0 0 10u {vdd})
 viset    iset      0    pwl(0 40n 1.0m 40n 1.001m 100n 1.6m 100n 1.601m 500n 2.0m 500n 2.05m 5u)
 
 .control

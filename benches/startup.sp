@@ -10,6 +10,7 @@ TONAL startup: supply ramps from 10 us to 5 ms in both ranges
 vsup     vdd       0    pwl(0 0 {tramp} {vdd})
 vlogic   vlogic    0    pwl(0 0 {tramp} {vdd})
 vsel     sel_b     0    pwl(0 0 {tramp} {vdd*sel})
+vburst   burst_b   0    pwl(0 0 {tramp} {vdd})
 viset    iset      0    {iload}
 
 .control

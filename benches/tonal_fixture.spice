@@ -5,4 +5,4 @@
 .include $ROOT/benches/tonal_stimulus.spice
 .include $ROOT/spice/tonal_ldo.spice
 
-xdut     vdd       0         vref    vout  range_hi  tonal_ldo
+xdut     vdd       0         vref    vout  range_hi  burst  tonal_ldo

@@ -2,8 +2,9 @@
 * tonal_stimulus.spice     Reference, range driver and load for the benches
 * ==============================================================================
 * Each deck adds its own supply (vsup on vdd), logic supply (vlogic), range
-* select (vsel), load setting (viset, in volts read as amperes) and the
-* .param cext, and places the regulator between vdd, vref, range_hi and vout.
+* and burst selects (vsel, vburst), load setting (viset, in volts read as
+* amperes) and the .param cext, and places the regulator between vdd, vref,
+* range_hi, burst and vout.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -11,8 +12,9 @@
 vrefsrc  vref_src  0         {vref}
 rrefsrc  vref_src  vref      100k
 
-* range pin from a kit inverter, so range_hi = not sel_b
-xdrive   range_hi  sel_b     vlogic  0   sg13g2_inv_1
+* select pins from kit inverters, so range_hi = not sel_b, burst = not burst_b
+xdrive       range_hi  sel_b     vlogic  0   sg13g2_inv_1
+xdrive_burst burst     burst_b   vlogic  0   sg13g2_inv_1
 
 * the user's domain capacitance
 cext     vout      0         {cext}

@@ -4,16 +4,16 @@
 * Hand-written. signoff supplies the four leaf cells, from their schematics or
 * from the extracted core.
 
-.subckt tonal_ldo vdd vss vref vout range_hi
+.subckt tonal_ldo vdd vss vref vout range_hi burst
 
 * bias
-xbias    vdd vss ib                            tonal_bias
+xbias    vdd vss ib                                  tonal_bias
 
 * loop
-xcore    vdd vss ib range_hi vref fb vout      tonal_core
-xdivider vout fb vss                           tonal_divider
+xcore    vdd vss ib range_hi vref fb vout burst      tonal_core
+xdivider vout fb vss                                 tonal_divider
 
 * output capacitor
-xcout    vout vss                              tonal_cout
+xcout    vout vss                                    tonal_cout
 
 .ends tonal_ldo

@@ -13,6 +13,7 @@ C {ipin.sym} -400 -260 0 0 {name=p4 lab=range_hi}
 C {ipin.sym} -400 -220 0 0 {name=p5 lab=vref}
 C {ipin.sym} -400 -180 0 0 {name=p6 lab=vfb}
 C {iopin.sym} -400 -140 0 1 {name=p7 lab=vout}
+C {ipin.sym} -400 -100 0 0 {name=p8 lab=burst}
 C {tonal_tail.sym} 0 0 0 0 {name=xtail}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=vss}
