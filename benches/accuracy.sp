@@ -7,9 +7,9 @@ TONAL accuracy: load sweeps in both ranges
 .param cext=1f
 
 vsup     vdd       0    {vdd}
-vlogic   vlogic    0    {vdd}
-vsel     sel_b     0    {vdd}
-vburst   burst_b   0    {vdd}
+vlogic   vlogic    vout 0
+vsel     sel_in    0    1
+vburst   burst_in  0    1
 viset    iset      0    40n
 
 .control

@@ -7,9 +7,9 @@ TONAL load_hi: high range 2.5 to 5 to 2.5 uA with 50 us ramps
 .param cext=1f
 
 vsup     vdd       0    {vdd}
-vlogic   vlogic    0    {vdd}
-vsel     sel_b     0    0
-vburst   burst_b   0    {vdd}
+vlogic   vlogic    vout 0
+vsel     sel_in    0    0
+vburst   burst_in  0    1
 viset    iset      0    pwl(0 2.5u 0.1m 2.5u 0.15m 5u 0.5m 5u 0.55m 2.5u)
 
 .control

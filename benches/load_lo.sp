@@ -7,9 +7,9 @@ TONAL load_lo: low range 50 to 100 to 50 nA with 1 us edges
 .param cext=1f
 
 vsup     vdd       0    {vdd}
-vlogic   vlogic    0    {vdd}
-vsel     sel_b     0    {vdd}
-vburst   burst_b   0    {vdd}
+vlogic   vlogic    vout 0
+vsel     sel_in    0    1
+vburst   burst_in  0    1
 viset    iset      0    pwl(0 50n 0.2m 50n 0.201m 100n 1.0m 100n 1.001m 50n)
 
 .control

@@ -1,4 +1,4 @@
-TONAL loop: loop gain broken at fb, four loads and the mode edge
+TONAL loop: loop gain broken at fb, four loads, the mode edge and the burst range
 * ==============================================================================
 * loop.sp                  Loop gain with voltage injection at fb
 * ==============================================================================
@@ -7,13 +7,13 @@ TONAL loop: loop gain broken at fb, four loads and the mode edge
 * voltage injection gives the loop gain.
 
 .include $ROOT/benches/tonal_stimulus.spice
-.param cext=1f sel=1 iload=40n
+.param cext=1f sel=1 bsel=1 iload=40n
 
 * supplies and selects
 vsup     vdd       0         {vdd}
-vlogic   vlogic    0         {vdd}
-vsel     sel_b     0         {vdd*sel}
-vburst   burst_b   0         {vdd}
+vlogic   vlogic    vout      0
+vsel     sel_in    0         {sel}
+vburst   burst_in  0         {bsel}
 viset    iset      0         {iload}
 
 * regulator, opened at fb
@@ -29,7 +29,7 @@ set wr_vecnames
 
 * Low range at 40 and 100 nA and with no load, high range at 0.5 and 5 uA,
 * at the mode edge (100 nA) and at 40 nA. Each op file carries its load and
-* range for the post script.
+* selects for the post script.
 foreach cx 1f 20p
   alterparam sel = 1
   foreach il 40n 100n 0
@@ -37,8 +37,8 @@ foreach cx 1f 20p
     alterparam iload = $il
     reset
     op
-    wrdata loop_op_lo_{$il}_{$cx}.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi)
-    ac dec 20 1 10meg
+    wrdata loop_op_lo_{$il}_{$cx}.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi) v(burst)
+    ac dec 20 1m 10meg
     let lg = -v(fb) / v(vfb)
     let lg_re = real(lg)
     let lg_im = imag(lg)
@@ -50,13 +50,55 @@ foreach cx 1f 20p
     alterparam iload = $il
     reset
     op
-    wrdata loop_op_hi_{$il}_{$cx}.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi)
-    ac dec 20 1 10meg
+    wrdata loop_op_hi_{$il}_{$cx}.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi) v(burst)
+    ac dec 20 1m 10meg
     let lg = -v(fb) / v(vfb)
     let lg_re = real(lg)
     let lg_im = imag(lg)
     wrdata loop_hi_{$il}_{$cx}.txt lg_re lg_im
   end
+end
+
+* Loads where the tail follows the pass current. 20 pF outside binds at each
+* of them but the largest burst load, where the bare macro holds less.
+alterparam sel = 0
+foreach il 200n 300n
+  alterparam cext = 20p
+  alterparam iload = $il
+  reset
+  op
+  wrdata loop_op_hi_{$il}_20p.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi) v(burst)
+  ac dec 20 1m 10meg
+  let lg = -v(fb) / v(vfb)
+  let lg_re = real(lg)
+  let lg_im = imag(lg)
+  wrdata loop_hi_{$il}_20p.txt lg_re lg_im
+end
+alterparam sel = 1
+alterparam bsel = 0
+foreach il 40n 300n 1u 5u
+  alterparam cext = 20p
+  alterparam iload = $il
+  reset
+  op
+  wrdata loop_op_burst_{$il}_20p.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi) v(burst)
+  ac dec 20 1m 10meg
+  let lg = -v(fb) / v(vfb)
+  let lg_re = real(lg)
+  let lg_im = imag(lg)
+  wrdata loop_burst_{$il}_20p.txt lg_re lg_im
+end
+foreach il 50u
+  alterparam cext = 1f
+  alterparam iload = $il
+  reset
+  op
+  wrdata loop_op_burst_{$il}_1f.txt v(vout) v(xcore.release) v(vdd) v(iset) v(range_hi) v(burst)
+  ac dec 20 1m 10meg
+  let lg = -v(fb) / v(vfb)
+  let lg_re = real(lg)
+  let lg_im = imag(lg)
+  wrdata loop_burst_{$il}_1f.txt lg_re lg_im
 end
 .endc
 .end

@@ -12,9 +12,9 @@ TONAL model: regulator closed, operating point for the open-loop runs
 
 * supplies and selects
 vsup     vdd       0         {vsupply}
-vlogic   vlogic    0         {vsupply}
-vsel     sel_b     0         {vsupply*sel}
-vburst   burst_b   0         {vsupply}
+vlogic   vlogic    vout      0
+vsel     sel_in    0         {sel}
+vburst   burst_in  0         1
 viset    iset      0         {iload}
 
 * regulator

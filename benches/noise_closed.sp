@@ -10,9 +10,9 @@ TONAL noise_closed: output noise of the closed regulator, both ranges
 .param cext=1f sel=1 iload=100n
 
 vsup     vdd       0    {vdd}
-vlogic   vlogic    0    {vdd}
-vsel     sel_b     0    {vdd*sel}
-vburst   burst_b   0    {vdd}
+vlogic   vlogic    vout 0
+vsel     sel_in    0    {sel}
+vburst   burst_in  0    1
 viset    iset      0    {iload}
 
 .control

@@ -12,9 +12,9 @@ TONAL openloop: crossover over output pole at each range's minimum load
 
 * supplies and selects
 vsup     vdd       0         {vdd}
-vlogic   vlogic    0         {vdd}
-vsel     sel_b     0         {vdd*sel}
-vburst   burst_b   0         {vdd}
+vlogic   vlogic    vout      0
+vsel     sel_in    0         {sel}
+vburst   burst_in  0         1
 viset    iset      0         {iload}
 
 * regulator, opened at fb

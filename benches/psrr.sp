@@ -2,15 +2,15 @@ TONAL psrr: supply rejection, low range at 40 and 100 nA
 * ==============================================================================
 * psrr.sp                  Supply rejection
 * ==============================================================================
-* The range driver sits on the same supply, as it would on the chip.
+* The select drivers sit on vout, as they would on the chip.
 
 .include $ROOT/benches/tonal_fixture.spice
 .param cext=1f iload=40n
 
 vsup     vdd       0    dc {vdd} ac 1
-vlogic   vlogic    vdd  0
-vsel     sel_b     vlogic 0
-vburst   burst_b   vlogic 0
+vlogic   vlogic    vout 0
+vsel     sel_in    0    1
+vburst   burst_in  0    1
 viset    iset      0    {iload}
 
 .control

@@ -8,9 +8,9 @@ TONAL startup: supply ramps from 10 us to 5 ms in both ranges
 .param cext=1f sel=1 iload='sel > 0.5 ? 40n : 500n' tramp=10u
 
 vsup     vdd       0    pwl(0 0 {tramp} {vdd})
-vlogic   vlogic    0    pwl(0 0 {tramp} {vdd})
-vsel     sel_b     0    pwl(0 0 {tramp} {vdd*sel})
-vburst   burst_b   0    pwl(0 0 {tramp} {vdd})
+vlogic   vlogic    vout 0
+vsel     sel_in    0    {sel}
+vburst   burst_in  0    1
 viset    iset      0    {iload}
 
 .control

@@ -1,10 +1,10 @@
 * ==============================================================================
 * tonal_stimulus.spice     Reference, range driver and load for the benches
 * ==============================================================================
-* Each deck adds its own supply (vsup on vdd), logic supply (vlogic), range
-* and burst selects (vsel, vburst), load setting (viset, in volts read as
-* amperes) and the .param cext, and places the regulator between vdd, vref,
-* range_hi, burst and vout.
+* Each deck adds its own supply (vsup on vdd), logic supply (vlogic), select
+* states (vsel on sel_in, vburst on burst_in, each 0 or 1), load setting
+* (viset, in volts read as amperes) and the .param cext, and places the
+* regulator between vdd, vref, range_hi, burst and vout.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -12,7 +12,11 @@
 vrefsrc  vref_src  0         {vref}
 rrefsrc  vref_src  vref      100k
 
-* select pins from kit inverters, so range_hi = not sel_b, burst = not burst_b
+* Select pins from kit inverters, so range_hi = not sel_b, burst = not burst_b.
+* Their inputs swing to vlogic, the driving domain's supply, which is vout on
+* the chip.
+bsel         sel_b     0   v = v(sel_in) * v(vlogic)
+bburst       burst_b   0   v = v(burst_in) * v(vlogic)
 xdrive       range_hi  sel_b     vlogic  0   sg13g2_inv_1
 xdrive_burst burst     burst_b   vlogic  0   sg13g2_inv_1
 

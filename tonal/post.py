@@ -34,6 +34,18 @@ WINDOW = 0.030
 CC_OVER_CL = 10.0 / 50.0
 DIP_START = 1.0e-3
 
+# burst sequence: burst rises, four load edges, burst falls, record ends
+BURST_ENTER = 0.10e-3
+BURST_EDGES = (0.20e-3, 0.45e-3, 0.70e-3, 0.95e-3)
+BURST_LEAVE = 1.05e-3
+BURST_END = 1.35e-3
+
+# iq windows: low range 40 nA, high range 500 nA, burst at 100 nA and 50 uA
+IQ_WINDOWS = {"iq_lo_na":          (0.40e-3, 0.60e-3),
+              "iq_hi_na":          (1.00e-3, 1.20e-3),
+              "iq_burst_sleep_na": (1.60e-3, 1.80e-3),
+              "iq_burst_na":       (2.10e-3, 2.20e-3)}
+
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -148,25 +160,81 @@ def load_hi(folder):
 
 def range_change(folder):
     results = [step_response(path, [0.2e-3, 0.8e-3], 1.4e-3)
-               for path in records(folder, "range_c*.txt")]
+               for path in records(folder, "range_*.txt")]
     emit("dev_mv", 1e3 * max(r[0] for r in results))
 
 
-def iq(folder):
-    table = measure.read_table(folder / "iq.txt", ["time", VOUT, RELEASE, VDD,
-                                                   "i(vsup)", "v(iset)"])
+def quiescent(path):
+    """Supply less load in each window of the iq record, in nA."""
+    table = measure.read_table(path, ["time", VOUT, RELEASE, VDD, "i(vsup)",
+                                      "v(iset)", "i(vdomain)"])
     t = table["time"]
     tail_on = table[RELEASE] / table[VDD]
-    supply = -table["i(vsup)"] - table["v(iset)"]
+    supply = -table["i(vsup)"] - table["v(iset)"] - table["i(vdomain)"]
     figures = {}
-    for name, (t_start, t_stop) in (("iq_lo_na", (0.4e-3, 0.6e-3)),
-                                    ("iq_hi_na", (1.0e-3, 1.2e-3))):
+    for name, (t_start, t_stop) in IQ_WINDOWS.items():
         settled(t, table[VOUT], tail_on, t_start, t_stop)
         (current,) = window(t, [supply], t_start, t_stop)
         figures[name] = 1e9 * float(np.mean(current))
     figures["iq_step_na"] = figures["iq_hi_na"] - figures["iq_lo_na"]
-    for name, value in figures.items():
-        emit(name, value)
+    return figures
+
+
+def iq(folder):
+    """Worst of the two driving domains, then the vdd-driven figures."""
+    chip = quiescent(folder / "iq_vout.txt")
+    logic = quiescent(folder / "iq_vdd.txt")
+    for name in chip:
+        pick = min if name == "iq_step_na" else max
+        emit(name, pick(chip[name], logic[name]))
+    for name, value in logic.items():
+        emit(name.replace("_na", "_vdd_na"), value)
+
+
+def burst(folder):
+    """Movement entering and leaving burst, and the worst deviation and
+    settling over the load edges, of every record."""
+    enter, leave, deviations, settling = [], [], [], []
+    for path in records(folder, "burst_*.txt"):
+        t, vout, tail_on = transient(path)
+        level = settled(t, vout, tail_on, BURST_ENTER - BEFORE, BURST_ENTER)
+        enter.append(measure.deviation(t, vout, level, BURST_ENTER,
+                                       BURST_EDGES[0]))
+
+        stops = list(BURST_EDGES[1:]) + [BURST_LEAVE]
+        for edge, stop in zip(BURST_EDGES, stops):
+            (before,) = window(t, [vout], edge - BEFORE, edge)
+            deviations.append(measure.deviation(t, vout, np.mean(before),
+                                                edge, stop))
+            # the sleep ramp settles across the fall of burst
+            end = BURST_END if edge == BURST_EDGES[-1] else stop
+            settling.append(measure.settling_time(t, vout, edge, SETTLE_BAND,
+                                                  t_stop=end))
+
+        (before,) = window(t, [vout], BURST_LEAVE - BEFORE, BURST_LEAVE)
+        leave.append(measure.deviation(t, vout, np.mean(before), BURST_LEAVE,
+                                       BURST_END))
+        settled(t, vout, tail_on, BURST_END - BEFORE, BURST_END)
+    emit("enter_mv", 1e3 * max(enter))
+    emit("dev_mv", 1e3 * max(deviations))
+    emit("settle_us", 1e6 * max(settling))
+    emit("leave_mv", 1e3 * max(leave))
+
+
+def burst_dc(folder):
+    lowest, highest, line_change = np.inf, -np.inf, None
+    for path in records(folder, "burst_dc_*.txt"):
+        table = measure.read_table(path, [VOUT, RELEASE, VDD])
+        measure.require_alive(table[VOUT], table[RELEASE] / table[VDD])
+        lowest = min(lowest, table[VOUT].min())
+        highest = max(highest, table[VOUT].max())
+        if path.name == "burst_dc_50u.txt":
+            line_change = np.ptp(table[VOUT])
+    if line_change is None:
+        raise MeasureError(f"no 50 uA record in {folder}")
+    emit("vout_min", lowest)
+    emit("vout_max", highest)
+    emit("line_mv", 1e3 * line_change)
 
 
 def startup(folder):
@@ -205,31 +273,45 @@ def brownout(folder):
 
 
 def loop(folder):
+    """Margin at each load, keyed by range; the selects swing to vout."""
     margins = {}
-    columns = [VOUT, "v(xcore.release)", VDD, "v(iset)", "v(range_hi)"]
+    columns = [VOUT, "v(xcore.release)", VDD, "v(iset)", "v(range_hi)",
+               "v(burst)"]
     for point, gain_path in ac_records(folder, "loop", columns):
         measure.require_alive(point[VOUT],
                               point["v(xcore.release)"] / point[VDD])
         gain = measure.read_table(gain_path, ["frequency", "lg_re", "lg_im"])
         pm, fc = measure.phase_margin(gain["frequency"], gain["lg_re"],
                                       gain["lg_im"])
-        high = point["v(range_hi)"] > 0.5 * point[VDD]
-        key = (high, round(point["v(iset)"] * 1e9))
+        level = 0.5 * point[VOUT]
+        if point["v(burst)"] > level:
+            mode = "burst"
+        elif point["v(range_hi)"] > level:
+            mode = "high"
+        else:
+            mode = "low"
+        key = (mode, round(point["v(iset)"] * 1e9))
         margins[key] = min(margins.get(key, (np.inf, 0.0)), (pm, fc))
 
-    locked = [(False, 40), (False, 100), (True, 500), (True, 5000)]
-    below = {"pm_edge_deg": (True, 100), "pm_hi40_deg": (True, 40),
-             "pm_noload_deg": (False, 0)}
-    missing = [key for key in locked + list(below.values())
-               if key not in margins]
+    locked = [("low", 40), ("low", 100), ("high", 500), ("high", 5000)]
+    own = {"pm_edge_deg":        [("high", 100)],
+           "pm_hi40_deg":        [("high", 40)],
+           "pm_noload_deg":      [("low", 0)],
+           "pm_follow_deg":      [("high", 200), ("high", 300)],
+           "pm_burst_light_deg": [("burst", 40), ("burst", 300),
+                                  ("burst", 1000)],
+           "pm_burst_deg":       [("burst", 5000), ("burst", 50000)]}
+    wanted = locked + [key for keys in own.values() for key in keys]
+    missing = [key for key in wanted if key not in margins]
     if missing:
         raise MeasureError(f"loop gain missing for {missing}")
     for key in locked:
         pm, fc = margins[key]
         emit("pm_deg", pm)
         emit("fc_khz", fc / 1e3)
-    for name, key in below.items():
-        emit(name, margins[key][0])
+    for name, keys in own.items():
+        for key in keys:
+            emit(name, margins[key][0])
 
 
 def psrr(folder):
@@ -297,6 +379,8 @@ BENCHES = {
     "psrr": psrr,
     "openloop": openloop,
     "noise_closed": noise_closed,
+    "burst": burst,
+    "burst_dc": burst_dc,
 }
 
 

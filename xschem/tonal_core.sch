@@ -16,12 +16,14 @@ C {iopin.sym} -400 -140 0 1 {name=p7 lab=vout}
 C {ipin.sym} -400 -100 0 0 {name=p8 lab=burst}
 C {tonal_tail.sym} 0 0 0 0 {name=xtail}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 80 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 0 110 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -100 -30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} -100 0 0 0 {name=l4 lab=range_hi}
 C {lab_pin.sym} -100 30 0 0 {name=l5 lab=bal}
 C {lab_pin.sym} 100 0 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 100 30 0 1 {name=l46 lab=gate}
+C {lab_pin.sym} -100 60 0 0 {name=l79 lab=burst}
+C {lab_pin.sym} 100 60 0 1 {name=l80 lab=rsense}
 C {tonal_ea.sym} 400 0 0 0 {name=xea}
 C {lab_pin.sym} 400 -80 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 400 80 0 0 {name=l8 lab=vss}
