@@ -46,7 +46,7 @@ schematics.
 2. Pins
 =======
 
-The macro has five pins, listed in the table below.
+The macro has six pins, listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +73,12 @@ The macro has five pins, listed in the table below.
      - regulated output, 50 pF on chip
    * - ``range_hi``
      - input
-     - CMOS at ``vdd``
+     - high of ``vout`` or ``vdd``
      - 0 selects the low range, 1 the high range
+   * - ``burst``
+     - input
+     - high of ``vout`` or ``vdd``
+     - 1 selects the burst range (5 to 50 uA), whatever ``range_hi`` is
 
 3. Operating conditions
 =======================
@@ -123,17 +127,17 @@ The figures of section 4 hold over the conditions in the following table.
      - 0
      - 20 pF
      - beyond the 50 pF on chip
-   * - ``range_hi``
+   * - ``range_hi``, ``burst``
      - 0 V
      - ``vdd``
-     - CMOS levels at ``vdd``
+     - a high of 0.57 V or more, a low of 0.1 V or less (receiver trips at 0.13 to 0.40 V)
 
 3.3 Supply ramps and dips
 -------------------------
 
 The supply events below are covered by the ``startup`` and ``brownout``
 benches in both ranges at every corner, with ``range_hi`` driven from the
-same supply.
+``vout`` domain as on the chip.
 
 .. list-table::
    :header-rows: 1

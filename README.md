@@ -29,7 +29,7 @@ about 200 us after, which covers supply ramps of 10 us to 5 ms and dips.
                                             tonal_cout (50 pF) --------------+
 ```
 
-The macro has five pins, listed in the following table.
+The macro has six pins, listed in the following table.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -37,7 +37,8 @@ The macro has five pins, listed in the following table.
 | `vss` | ground | 0 V | ground and substrate |
 | `vref` | input | 0.5 V | reference, loaded by gates only |
 | `vout` | output | 0.600 V | regulated output, 50 pF on chip, at most 20 pF more outside |
-| `range_hi` | input | CMOS at `vdd` | 0 selects the low range, 1 the high range |
+| `range_hi` | input | high of `vout` or `vdd` | 0 selects the low range, 1 the high range |
+| `burst` | input | high of `vout` or `vdd` | 1 selects the burst range (5 to 50 uA), whatever `range_hi` is |
 
 The loads that the loop bench covers are given below. The low range is
 specified from 40 nA and is stable with no load outside, where its margin is
