@@ -415,3 +415,103 @@ PASS: 28 rows met at the four corners on the extracted core, the stretch row
 ``psrr_10k`` missed (note 4.5), and all three planted faults caught.
 ``signoff/tonal_core.toml`` also passed. The datasheet and the README carry
 this run's figures.
+
+6. Range pins and the burst range
+=================================
+
+Figures in this section come from ``signoff sim signoff/tonal.toml BENCH
+--corner C --schematic``, or, where a note says plain ngspice, from the
+schematic netlists run with the corner's model sections. The corners ss_hot
+(ss, 1.08 V, 70 C), ff_hot_low (ff, 1.08 V, 70 C) and ff_cold_high (ff,
+1.32 V, 0 C) are those of the corner crossings.
+
+6.1 Range pins driven from the output domain
+============================================
+
+The range decision is made in the domain that ``vout`` feeds, so a select
+is high at 0.6 V, where the core's minimum inverter on ``vdd`` has both
+devices on. Each select now enters through a starved stage: a stacked pair
+of 0.15u/0.13u NMOS (0.5 V threshold) against a 1u/16u PMOS source of about
+1 nA from the release mirror's diode, then a normal inverter on ``vdd``. The
+stage trips at 0.40 V at ss_cold, 0.27 V at tt and 0.13 V at ff_hot (plain
+ngspice sweep of the tail cell). With the selects driven from an
+sg13g2_inv_1 on ``vout`` and from one on a ``vdd`` supply, ``iq`` differs by
+0.01 nA at tt and 0.05 nA at ff_hot in the low range, and by 0.07 nA at
+ff_hot in the high range. The drivers' own draw from ``vout`` is metered in
+the deck and counted with the load.
+
+6.2 Local loop through the pass-current follower
+================================================
+
+With the loop opened at fb, the high range at 200 nA gave a loop gain of
+-1821 at 1 mHz at ss_hot (plain ngspice). Holding the replica's gate at its
+operating point gave +4325, so the follower's local loop had a gain of
+about 3.4. Its mechanism is the amplifier itself: at a fixed input the
+output of the five-transistor amplifier follows its mirror diode, which
+moves by about n kT/q (37 mV) for each e-fold of tail current (DC sweep at
+ss_hot). The replica turns that gate movement back into tail current, so
+the local loop gain is close to d ln(I_tail) / d ln(I_pass). The bleed made
+the tail start steeply, and that slope reached 3.45 at 220 nA.
+
+A tail that grows in proportion to the pass current therefore sits at the
+edge of this loop, and the follower now grows as a square root. The 1/100
+replica feeds a translinear loop (MAD, MQ2, MQ4, MQ3) with a reference of
+about 0.8 nA, so the follower diode carries about
+sqrt(I_ref (I_replica + I_ref)). Four copies of it set the high range's
+switched current and six more the burst range's, and a 1 nA bleed off the
+follower diode keeps its floor low while ten copies of it stay under the
+12 nA base, so the slope never exceeds one half. The largest slope is now
+0.29 in the high range and 0.65 in the burst range at 50 uA, where the pass
+device is in moderate inversion (plain ngspice sweeps at ss_hot, ss_cold
+and ff_hot). Every ``loop`` case of the high range (40 nA to 5 uA) and of the
+burst range (40 nA to 50 uA) has a positive loop gain at 1 mHz at tt,
+ss_cold, ff_hot, ff_wcs, ss_hot, ff_hot_low and ff_cold_high, including
+the high range at 100 nA and ff_cold_high that failed before (plain ngspice
+with 20 pF outside).
+
+The cost is a smaller high-range tail at 500 nA: 25 nA at tt against 100 nA,
+so the crossover at 500 nA falls to 0.07 to 0.16 of the output pole
+(``openloop`` at tt, ss_cold and ff_hot) and ``iq_step`` reads 21 nA at tt.
+
+6.3 Translinear devices at ff and 70 C
+======================================
+
+With 1u/2u devices in the translinear loop, the tail at 40 nA was 44 nA in
+the high range and 83 nA in the burst range at ff_hot, and the burst range
+kept 19 to 21 degrees there. A 1u/2u diode at 1 nA sits at 0.01 V at ff_hot,
+below kT/q, so the diodes were not saturated (plain ngspice on single
+devices). The loop devices are now 0.3u/0.13u, whose diode holds 0.10 V at
+1 nA at ff_hot. A single 10u/2u follower device also carried twice its
+ratio against a 1u/2u diode, so every follower device is a copy of the
+diode. The burst range then keeps at least 33.2 degrees at 40 nA (ff_wcs)
+and the high range 41.1 degrees (plain ngspice with 20 pF outside).
+
+6.4 Burst sequence deviation
+============================
+
+The burst sequence misses its deviation row. At tt the wake ramp droops by
+187 mV, the sleep ramp overshoots by about 180 mV and the output is still
+50 mV high when burst falls, so leaving burst reads 153 mV and the settling
+293 us (``burst`` at tt, 1 fF and 20 pF outside). Entering burst moves the
+output by 0.8 mV, and the 50 to 5 to 50 uA steps stay below 95 mV at tt and
+ss_cold. On the wake ramp the pass device's source-gate voltage must rise
+by about 0.27 V. Cc carries the droop to the gate, and the amplifier must
+supply the rest, about 1.7 pC for a 100 mV droop, from a tail that starts
+near 30 nA and grows only with the pass current. The boost does not fire,
+because the rising tail keeps the mirror diode current above the detector's
+2 nA. On the sleep ramp the tail falls with the pass current while the gate
+must rise, and the excess charge then leaves ``vout`` through the 100 nA
+load alone. A fixed tail large enough for the ramps would leave the burst
+range unstable at 40 nA. A boost that fires on a relative imbalance of the
+pair in both directions, with its detector scaled to the follower so that
+it cannot hold itself on, is the next step and is not built.
+
+6.5 Static current of the added devices
+=======================================
+
+The low range at ff_hot reads 133.17 nA against 133.01 nA before the burst
+range (``iq`` on the schematic, selects from ``vdd``). The added inputs are
+stacked, and the off PMOS in the select logic and the reference switches
+are 0.5 um long, which leaks 0.07 nA at ff_hot against 0.4 nA at minimum
+length (plain ngspice on single devices). The range driver MI2P was
+lengthened and the range receiver's input stacked for the same reason.
