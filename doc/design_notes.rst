@@ -436,7 +436,7 @@ of 0.15u/0.13u NMOS (0.5 V threshold) against a 1u/16u PMOS source of about
 stage trips at 0.40 V at ss_cold, 0.27 V at tt and 0.13 V at ff_hot (plain
 ngspice sweep of the tail cell). With the selects driven from an
 sg13g2_inv_1 on ``vout`` and from one on a ``vdd`` supply, ``iq`` differs by
-0.01 nA at tt and 0.05 nA at ff_hot in the low range, and by 0.07 nA at
+0.001 nA at tt and 0.05 nA at ff_hot in the low range, and by 0.07 nA at
 ff_hot in the high range. The drivers' own draw from ``vout`` is metered in
 the deck and counted with the load.
 
@@ -490,11 +490,11 @@ and the high range 41.1 degrees (plain ngspice with 20 pF outside).
 ============================
 
 The burst sequence misses its deviation row. At tt the wake ramp droops by
-187 mV, the sleep ramp overshoots by about 180 mV and the output is still
+187 mV, the sleep ramp overshoots by about 180 mV (plain ngspice) and the output is still
 50 mV high when burst falls, so leaving burst reads 153 mV and the settling
 293 us (``burst`` at tt, 1 fF and 20 pF outside). Entering burst moves the
 output by 0.8 mV, and the 50 to 5 to 50 uA steps stay below 95 mV at tt and
-ss_cold. On the wake ramp the pass device's source-gate voltage must rise
+ss_cold (plain ngspice of the same sequence). On the wake ramp the pass device's source-gate voltage must rise
 by about 0.27 V. Cc carries the droop to the gate, and the amplifier must
 supply the rest, about 1.7 pC for a 100 mV droop, from a tail that starts
 near 30 nA and grows only with the pass current. The boost does not fire,
