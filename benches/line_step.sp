@@ -3,15 +3,16 @@ TONAL line_step: supply steps 1.08 to 1.32 V and back with 10 us edges
 * line_step.sp             Output through fast supply steps
 * ==============================================================================
 * sel = 1 is the low range at 40 nA, sel = 0 the high range at 500 nA. The
-* supply rises at 0.7 ms and falls at 1.2 ms, and the range driver shares it.
+* supply rises at 0.7 ms and falls at 1.2 ms. The selects come from the
+* output domain.
 
 .include $ROOT/benches/tonal_fixture.spice
 .param cext=1f sel=1 iload='sel > 0.5 ? 40n : 500n'
 
 vsup     vdd       0    pwl(0 0 10u 1.08 0.70m 1.08 0.71m 1.32 1.20m 1.32 1.21m 1.08)
-vlogic   vlogic    vdd  0
-vsel     sel_b     0    pwl(0 0 10u {1.08*sel} 0.70m {1.08*sel} 0.71m {1.32*sel}
-+                           1.20m {1.32*sel} 1.21m {1.08*sel})
+vlogic   vlogic    vout 0
+vsel     sel_in    0    {sel}
+vburst   burst_in  0    1
 viset    iset      0    {iload}
 
 .control
