@@ -3,7 +3,7 @@ TONAL model: regulator opened at fb for AC only
 * model_open.sp            Block ratios and noise, loop open in AC
 * ==============================================================================
 * The model's command bench puts the corner's header and cells ahead of this
-* deck and sets vsupply, sel and iload for one operating point.
+* deck and sets vsupply, sel, burst and iload for one operating point.
 *
 * vfb follows fb through a low-pass of 1e9 s and adds the injection, so
 * the operating point is the regulating one while every AC ratio from
@@ -17,7 +17,7 @@ TONAL model: regulator opened at fb for AC only
 vsup     vdd       0         {vsupply}
 vlogic   vlogic    vout      0
 vsel     sel_in    0         {sel}
-vburst   burst_in  0         1
+vburst   burst_in  0         {1-burst}
 viset    iset      0         {iload}
 
 * regulator

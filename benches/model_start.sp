@@ -14,7 +14,7 @@ TONAL model: regulator closed, operating point for the open-loop runs
 vsup     vdd       0         {vsupply}
 vlogic   vlogic    vout      0
 vsel     sel_in    0         {sel}
-vburst   burst_in  0         1
+vburst   burst_in  0         {1-burst}
 viset    iset      0         {iload}
 
 * regulator

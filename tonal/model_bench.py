@@ -31,6 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LOW_LOADS     = (40e-9, 100e-9)         # A, low range
 LINE_SPAN     = (1.08, 1.32)            # V, the line bench's sweep
 HIGH_LOADS    = (0.5e-6, 5e-6)          # A, high range
+BURST_LOADS   = (5e-6, 50e-6)           # A, burst range
 RUN_LIMIT     = 600                     # s, a hung simulator is a failure
 HELD_LIMIT    = 1e-4                    # vfb over fb in AC with the loop open
 
@@ -153,15 +154,18 @@ def on_grid(frequency, scale, values):
             + 1j * np.interp(np.log10(frequency), log_f, values.imag))
 
 
-def closed_start(folder, header, netlist, supply, sel, load):
-    """Closed-loop node voltages at the point and over the line sweep."""
-    run_deck("model_start.sp", folder, header, netlist,
-             {"vsupply": supply, "sel": sel, "iload": load})
+def closed_start(folder, header, netlist, supply, sel, load, burst=0,
+                 sweep=False, guess=None):
+    """Closed-loop node voltages at the point, and over the line sweep if
+    asked for. A guess from another point becomes the nodesets."""
+    run_deck("model_start.sp" if sweep else "model_point.sp", folder, header,
+             netlist, {"vsupply": supply, "sel": sel, "burst": burst,
+                       "iload": load}, guess)
     (_, point), = read_nodes(folder / "model_nodes.txt")
-    return point, read_nodes(folder / "model_sweep.txt")
+    return point, read_nodes(folder / "model_sweep.txt") if sweep else []
 
 
-def open_loop(folder, header, netlist, supply, sel, load, guess):
+def open_loop(folder, header, netlist, supply, sel, load, guess, burst=0):
     """Ratios and noise at one point, its DC solution started from the
     closed loop's node voltages there.
 
@@ -171,7 +175,8 @@ def open_loop(folder, header, netlist, supply, sel, load, guess):
     """
     nodes = dict(guess, hold=guess["fb"], vfb=guess["fb"])
     log = run_deck("model_open.sp", folder, header, netlist,
-                   {"vsupply": supply, "sel": sel, "iload": load}, nodes)
+                   {"vsupply": supply, "sel": sel, "burst": burst,
+                    "iload": load}, nodes)
     if FALLBACK in log:
         raise BenchError(f"{folder.name}: no DC operating point with the"
                          " loop open")
@@ -297,15 +302,27 @@ def main():
     try:
         # closed-loop starts, low range with the line sweep, high range
         low_start, sweep_starts = closed_start(folder / "start_low", header,
-                                               netlist, supply, 1, LOW_LOADS[1])
+                                               netlist, supply, 1, LOW_LOADS[1],
+                                               sweep=True)
+        burst_start, _ = closed_start(folder / "start_burst", header, netlist,
+                                      supply, 1, BURST_LOADS[1], burst=1,
+                                      guess=low_start)
+        light_start, _ = closed_start(folder / "start_burst_light", header,
+                                      netlist, supply, 1, BURST_LOADS[0],
+                                      burst=1, guess=burst_start)
         high_start, _ = closed_start(folder / "start_high", header, netlist,
-                                     supply, 0, HIGH_LOADS[1])
+                                     supply, 0, HIGH_LOADS[1],
+                                     guess=light_start)
 
         # block parameters at the corner's supply
         low = open_loop(folder / "open_low", header, netlist, supply, 1,
                         LOW_LOADS[1], low_start)
         high = open_loop(folder / "open_high", header, netlist, supply, 0,
                          HIGH_LOADS[1], high_start)
+        burst = open_loop(folder / "open_burst", header, netlist, supply, 1,
+                          BURST_LOADS[1], burst_start, burst=1)
+        light = open_loop(folder / "open_burst_light", header, netlist,
+                          supply, 1, BURST_LOADS[0], light_start, burst=1)
         beta, divider_noise = divider_block(folder / "divider", header, netlist)
         delta_div = model.divider_error(beta)
 
@@ -345,6 +362,10 @@ def main():
         window += [("high", load, vout) for load, vout in
                    zip(HIGH_LOADS, predicted_window(high, vref, delta_div,
                                                     HIGH_LOADS))]
+        window += [("burst", BURST_LOADS[0],
+                    predicted_window(light, vref, delta_div, BURST_LOADS)[0]),
+                   ("burst", BURST_LOADS[1],
+                    predicted_window(burst, vref, delta_div, BURST_LOADS)[1])]
         write_window(folder / "window.txt", window)
     except (BenchError, MeasureError, ModelError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)
@@ -366,6 +387,13 @@ def main():
     emit("noise_lo_uvrms", 1e6 * noise["lo"])
     emit("noise_hi_uvrms", 1e6 * noise["hi"])
     emit("noise_uvrms", 1e6 * max(noise.values()))
+    # burst terms, linear over the line span and the load step
+    span = LINE_SPAN[1] - LINE_SPAN[0]
+    step = BURST_LOADS[1] - BURST_LOADS[0]
+    emit("burst_line_5u_mv", 1e3 * light.line_sensitivity() * span)
+    emit("burst_line_50u_mv", 1e3 * burst.line_sensitivity() * span)
+    emit("burst_load_5u_mv", 1e3 * light.load_impedance() * step)
+    emit("burst_load_50u_mv", 1e3 * burst.load_impedance() * step)
     emit("vout_pred", model.output_voltage(vref, low.vos, delta_div))
     emit("vout_pred_min", min(vout for *_, vout in window))
     emit("vout_pred_max", max(vout for *_, vout in window))
