@@ -28,11 +28,14 @@ set ib_drop 5.5                  ;# ib down to the step band
 
 # sizes from the schematic that the placement below follows: w l (fingers)
 array set size {
-    mas  {1.5 0.25 6}
-    mad  {0.3 0.25}
-    msr  {0.3 0.13}
-    msb  {0.3 0.13}
-    inv  {0.15 0.13}
+    unit  {0.3 0.13}
+    msrs  {1 0.13}
+    inv   {0.15 0.13}
+    invp  {0.15 0.5}
+    mbc   {5 2 10}
+    mi1p  {1 16}
+    mbr1p {1 16}
+    mqr   {1 32}
     mpr  {0.4 1}
     mv   {1 10}
     mcb  {0.5 1}
@@ -216,7 +219,7 @@ vwire m1 [expr {$strip14 + 0.6}] $y_mirror_tap [expr {$y_mirror + 1.595}]
 # substrate tie under it and its gate bar (ib) over it; drains and sources
 # reach Metal3 tracks under the row.
 #   H  tail, hs        L  tail, vss       D  ib diode        B1 B2  bal, bsink
-#   A1 A2  ad, abl     R  rsense          C  ctail
+#   Q1 to Q4  qd, stacked to vss          R  rsense          C  ctail
 
 set x_units 12.0
 set pitch   11.6
@@ -227,16 +230,16 @@ set rows {
     12.8 {H H H H H H H H}  {tail 1.0 hs 2.0}
     15.8 {H H H L D L H H}  {tail 1.0 hs 2.0}
     18.8 {H H H H L H H H}  {tail 1.0 hs 2.0}
-    22.8 {B1 B2 A1 A2 H H}  {tail 1.0 bal 1.7 hs 2.4 ad 3.1}
+    22.8 {B1 B2 Q1 Q2 Q3 Q4 H H}  {tail 1.0 bal 1.7 hs 2.4 qd 3.1}
     25.8 {R C C}            {rsense 1.0 ctail 1.7}
 }
 # drain and source of each kind; vss goes down to the tie on Metal1
 array set terminal {
     H {tail hs}  L {tail vss}  D {ib vss}  B1 {bal bsink}  B2 {bsink vss}
-    A1 {ad abl}  A2 {abl vss}  R {rsense vss}  C {ctail vss}
+    Q1 {qd qb1}  Q2 {qb1 qb2}  Q3 {qb2 qb3}  Q4 {qb3 vss}  R {rsense vss}  C {ctail vss}
 }
 # where each track ends: Metal4 trunk or riser
-array set riser [list tail $tail_x hs $hs_x bal $bal_x ad 45.0 rsense 49.0 ctail 47.5]
+array set riser [list tail $tail_x hs $hs_x bal $bal_x qd 45.0 rsense 49.0 ctail 47.5]
 
 set track_ys [dict create]
 foreach {y units depths} $rows {
@@ -271,14 +274,14 @@ foreach {y units depths} $rows {
             switch $net {
                 vss { vwire m1 $x_strip $rail [expr {$y - 0.4}] }
                 ib  { vwire m1 $x_strip [expr {$y + 0.3}] [expr {$y + 0.845}] }
-                bsink - abl {}
+                bsink - qb1 - qb2 - qb3 {}
                 default {
                     stub $x_strip [expr {$y - 0.5}] $track($net)
                     dict lappend reach $net $x_strip
                 }
             }
         }
-        if {$kind in {B1 A1}} {
+        if {$kind in {B1 Q1 Q2 Q3}} {
             rect m1 [expr {$x + 5.04}] [expr {$y - 0.25}] [expr {$x + $pitch - 5.04}] [expr {$y + 0.05}]
         }
     }
@@ -297,91 +300,155 @@ foreach {y units depths} $rows {
 vwire m2 $ib_x [expr {[lindex $rows 0] + 0.55}] [expr {[lindex $rows end-2] + 0.84}]
 
 # ------------------------------------------------------------------------------
-# Switches, inverters and adaptive bias
+# Switch band
 # ------------------------------------------------------------------------------
-# One row over the units, every Activ bottom on one line, placed left to right
-# from their sizes. Sources go down to the ties on Metal1; drains and gates
-# rise to the tracks over the row.
+# MBC at the left end, then one row of small devices with every Activ bottom
+# on one line. Sources on vss or vdd go down to the ties on Metal1; other
+# terminals rise on Metal2 to tracks over the row, which are given levels
+# once every net in the band is known (under Switch-band tracks).
 
 set y_switch_rail 27.15
 set y_activ       27.8
 set gap           1.2
+set switch_gap    0.6
+set switch_levels {28.9 29.5 30.1 30.7 31.3 31.9 32.5 33.1 33.7 34.3 34.9}
+set switch_stubs  {}                 ;# net x y: Metal2 from (x, y) up to the track
+set switch_risers {}                 ;# net x y: Metal4 from y to the track
+set switch_reach  [dict create]
+set internal      {rst bst}          ;# series nodes, joined on Metal1
 
-# gate and bal run on the outer tracks, four tracks apart
-set switch_tracks {
-    hs 30.3  gate 30.3  ha 31.0  range_hi 31.0  ad 31.7  range_on 32.4  boost 33.1
-    range_b 33.8  bal 34.5
+# Gate of a device whose source also rises: the via steps past the source stub
+proc far_gate {x pad_top} {
+    set x_via [expr {$x + 0.76}]
+    rect m1 [expr {$x - 0.13}] [expr {$pad_top - 0.16}] [expr {$x + 0.13}] [expr {$pad_top + 0.5}]
+    rect m1 [expr {$x - 0.13}] [expr {$pad_top + 0.21}] [expr {$x_via + 0.145}] [expr {$pad_top + 0.5}]
+    via $x_via [expr {$pad_top + 0.355}] 1 2
+    return [list $x_via [expr {$pad_top + 0.355}]]
 }
-set switch_reach [dict create]
 
-# MAS: an even number of fingers, strips hs ha hs ... hs
-lassign $size(mas) w l fingers
-set step  [expr {$l + 0.38}]
-set span  [expr {$fingers / 2.0 * $step}]
-set x_mas [expr {6.0 + $span + 0.15}]
-device mas $x_mas [expr {$y_activ + $w / 2.0 + 0.095}] {*}$nmos w $w l $l nf $fingers
+# MBC: fingers on a gate bar under the device; ib comes up its riser to the
+# bar, tail and hb take every other strip
+lassign $size(mbc) w l fingers
+set step        [expr {$l + 0.38}]
+set x_mbc       [expr {$ib_x + $step / 2.0}]
+set y_mbc_activ 28.3
+device mbc $x_mbc [expr {$y_mbc_activ + $w / 2.0 - 0.095}] sg13_lv_nmos upsidedown \
+    w $w l $l nf $fingers topc 1 botc 0 viagate 0 {*}$bare
 for {set k 0} {$k <= $fingers} {incr k} {
-    set x [expr {$x_mas - $span + $step * $k}]
-    set net [expr {$k % 2 ? "ha" : "hs"}]
-    stub $x [expr {$y_activ + $w / 2.0}] [dict get $switch_tracks $net]
-    dict lappend switch_reach $net $x
+    set x [expr {$x_mbc + ($k - $fingers / 2.0) * $step}]
+    set y [expr {$y_mbc_activ + 0.4}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    vwire m2 $x [expr {$y - 0.145}] [expr {$y_mbc_activ + $w - 0.2}] 0.26
+    lappend switch_stubs [list [expr {$k % 2 ? "hb" : "tail"}] $x $y]
 }
-set pad_top [expr {$y_activ + $w + 0.3}]
-set x_gate  [expr {$x_mas + $span + 0.57}]
-rect m1 [expr {$x_mas - $span + $step / 2.0 - max($l / 2.0 - 0.02, 0.13)}] [expr {$pad_top - 0.16}] \
-        [expr {$x_gate + 0.145}] [expr {$pad_top + 0.14}]
-via $x_gate [expr {$pad_top - 0.01}] 1 2
-stub $x_gate [expr {$pad_top - 0.01}] [dict get $switch_tracks ad]
-dict lappend switch_reach ad $x_gate
+set bar_end [expr {($fingers - 1) / 2.0 * $step + $l / 2.0 - 0.02}]
+rect m1 [expr {$x_mbc - $bar_end}] [expr {$y_mbc_activ - 0.44}] \
+        [expr {$x_mbc + $bar_end}] [expr {$y_mbc_activ - 0.14}]
+via $ib_x [expr {$y_mbc_activ - 0.29}] 1 2
+vwire m2 $ib_x [expr {[lindex $rows end-2] + 0.5}] [expr {$y_mbc_activ - 0.14}]
 
-# name type size drain-net gate-net; the pmos share one well on vdd
+# Small devices. Source is rail, join (to the next drain on Metal1) or a net.
+# MASB, MAS and MQ3 are copies in one orientation, and the translinear loop
+# MQ3 MQ4 MQ2 MAD follows them.
 set small {
-    mad  nmos mad ad       ad
-    msr  nmos msr ha       range_on
-    msb  nmos msb hs       boost
-    mi1n nmos inv range_b  range_hi
-    mi2n nmos inv range_on range_b
-    mbn  nmos inv boost    bal
-    mi1p pmos inv range_b  range_hi
-    mi2p pmos inv range_on range_b
-    mbp  pmos inv boost    bal
-    mpr  pmos mpr ad       gate
+    msrs  nmos msrs hbs      burst_on rail
+    msbb  nmos unit hb       boost    hbs
+    masb5 nmos unit hb       qd       hbs
+    masb4 nmos unit hb       qd       hbs
+    masb3 nmos unit hb       qd       hbs
+    masb2 nmos unit hb       qd       hbs
+    masb1 nmos unit hb       qd       hbs
+    masb0 nmos unit hb       qd       hbs
+    mas3  nmos unit hs       qd       ha
+    mas2  nmos unit hs       qd       ha
+    mas1  nmos unit hs       qd       ha
+    mas0  nmos unit hs       qd       ha
+    mq3   nmos unit qd       qd       rail
+    mq4   nmos unit qs       qc       qd
+    mq2   nmos unit qc       qc       join
+    mad   nmos unit ad       ad       rail
+    msr   nmos unit ha       range_on rail
+    msrh  nmos unit ha       burst_on rail
+    msb   nmos unit hs       boost    rail
+    mi1n  nmos inv  range_b  range_hi join
+    mi1s  nmos inv  rst      range_hi rail
+    mi2n  nmos inv  range_on range_b  rail
+    mbr1n nmos inv  burst_b  burst    join
+    mbr1s nmos inv  bst      burst    rail
+    mbr2n nmos inv  burst_on burst_b  rail
+    mbn   nmos inv  boost    bal      rail
+    mi2p  pmos invp range_on range_b  rail
+    mbr2p pmos invp burst_on burst_b  rail
+    mqsh  pmos invp qs       range_b  rail
+    mqsb  pmos invp qs       burst_b  rail
+    mbp   pmos inv  boost    bal      rail
+    mpr   pmos mpr  ad       gate     rail
 }
-set edge [expr {$x_gate + 0.145 + $gap}]
-foreach {name type kind drain gate} $small {
+set edge   [expr {$x_mbc + $fingers / 2.0 * $step + 0.6 + $switch_gap}]
+set joined 0
+foreach {name type kind drain gate source} $small {
     lassign $size($kind) w l
-    set half [expr {$l / 2.0 + 0.34 + ($w < 0.3 ? 0.03 : 0.0)}]
-    if {$type eq "pmos" && ![info exists well_left]} {
-        set well_left [expr {$edge + 0.3}]
-        set edge [expr {$well_left + 0.61}]
+    set out  [expr {$w < 0.3 ? 0.03 : 0.0}]
+    set half [expr {$l / 2.0 + 0.34 + $out}]
+    if {$type eq "pmos" && ![info exists switch_well_left]} {
+        set switch_well_left [expr {$edge + 0.3}]
+        set edge [expr {$switch_well_left + 0.61}]
     }
     set x [expr {$edge + $half}]
-    set pins [mos $name $x $y_activ $type $w $l viasrc 0]
-    rect m1 [dict get $pins source_left]  [expr {$y_switch_rail - 0.1}] \
-            [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
-    set x_gate [hook_up $pins $x $l $switch_tracks $drain $gate switch_reach]
-    set edge [expr {max($x + $half, $x_gate + 0.145) + $gap}]
+    set options [expr {$source in {rail join} ? {viasrc 0} : {}}]
+    if {$drain in $internal} {lappend options viadrn 0}
+    set pins [mos $name $x $y_activ $type $w $l {*}$options]
+    set drain_x [dict get $pins drain_x]
+    if {$joined} {
+        rect m1 $join_from [expr {$y_activ - 0.13}] [expr {$drain_x + 0.15}] [expr {$y_activ + 0.17}]
+    }
+    if {$drain ni $internal} {
+        lappend switch_stubs [list $drain $drain_x [dict get $pins drain_y]]
+    }
+    set joined 0
+    set pad_top [dict get $pins pad_top]
+    switch $source {
+        rail {
+            rect m1 [dict get $pins source_left]  [expr {$y_switch_rail - 0.1}] \
+                    [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
+            if {$l >= 1} {
+                set gate_pin [wide_gate $x $pad_top]
+            } else {
+                set gate_pin [small_gate $x $pad_top]
+            }
+        }
+        join {
+            set joined 1
+            set join_from [dict get $pins source_left]
+            set gate_pin [small_gate $x $pad_top]
+        }
+        default {
+            set source_x [expr {$x + $l / 2.0 + 0.19 + $out}]
+            if {$w < 0.5} {
+                rect m1 [expr {$source_x - 0.15}] [expr {$y_activ - 0.13}] \
+                        [expr {$source_x + 0.15}] [expr {$y_activ + 0.17}]
+            }
+            lappend switch_stubs [list $source $source_x [dict get $pins drain_y]]
+            set gate_pin [far_gate $x $pad_top]
+        }
+    }
+    lassign $gate_pin x_gate y_gate
+    lappend switch_stubs [list $gate $x_gate $y_gate]
+    set edge [expr {max($x + $half, $x_gate + 0.145) + $switch_gap}]
 }
-set well_right [expr {$edge - $gap + 0.61}]
-tie psub $vss_x [expr {$well_left - 0.8}] $y_switch_rail
-rect nwell $well_left 26.67 $well_right 28.6
-tie ntap [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] $y_switch_rail
-hwire m1 $y_switch_rail [expr {$well_right - 0.3}] [expr {$vdd_x + 0.15}]
+set switch_well_right [expr {$edge - $switch_gap + 0.61}]
 
-# tracks over the row
-dict lappend switch_reach hs   $hs_x
-dict lappend switch_reach ad   $riser(ad)
-dict lappend switch_reach gate $gate_x
-dict lappend switch_reach bal  $bal_x
-dict for {net x_list} $switch_reach {
-    set x_list [lsort -real $x_list]
-    hwire m3 [dict get $switch_tracks $net] \
-        [expr {[lindex $x_list 0] - 0.145}] [expr {[lindex $x_list end] + 0.145}]
-}
-via $hs_x      [dict get $switch_tracks hs]   3 4
-via $riser(ad) [dict get $switch_tracks ad]   3 4
-via $gate_x    [dict get $switch_tracks gate] 3 4
-via $bal_x     [dict get $switch_tracks bal]  3 4
+# The generator's gate pad on a 0.15u/0.5u pmos ends 0.15 um from the raised
+# drain strip's corner. Its outer Metal1 beside the contact is cut back in
+# the shared child, which leaves 0.18 um.
+load [instance list celldef mi2p]
+box values -0.23 0.125 -0.18 0.285
+erase m1
+load $top
+tie psub $vss_x [expr {$switch_well_left - 0.8}] $y_switch_rail
+rect nwell $switch_well_left 26.67 $switch_well_right 28.6
+tie ntap [expr {$switch_well_left + 0.3}] [expr {$switch_well_right - 0.3}] $y_switch_rail
+hwire m1 $y_switch_rail [expr {$switch_well_right - 0.3}] [expr {$vdd_x + 0.15}]
 
 # ==============================================================================
 # Output band
@@ -551,6 +618,110 @@ hwire m1 [expr {$y_out_rail + 0.15}] [expr {$well_right - 0.3}] [expr {$vdd_x + 
 rect nwell $well_left [expr {$y_out_rail - 0.3}] $well_right [expr {$y_out_activ + 10.45}]
 
 # ------------------------------------------------------------------------------
+# Receiver loads and follower source, right of the pass device
+# ------------------------------------------------------------------------------
+# MI1P and MBR1P sit on the rail, MQR over them; the three gates take rsense
+# (pbias) from its output track. Drains and MQR's source drop on Metal4 to
+# their tracks in the switch band.
+
+set block_left  $well_right
+set block_right 126.9
+set edge [expr {$block_left + 0.66}]
+foreach {name drain} {mi1p range_b mbr1p burst_b} {
+    lassign $size($name) w l
+    set x [expr {$edge + $l / 2.0 + 0.34}]
+    set pins [mos $name $x $y_out_activ pmos $w $l viasrc 0]
+    rect m1 [dict get $pins source_left]  [expr {$y_out_rail + 0.1}] \
+            [dict get $pins source_right] [expr {[dict get $pins source_bottom] + 0.1}]
+    set drain_x [dict get $pins drain_x]
+    set y [expr {$y_out_activ + $w / 2.0}]
+    via $drain_x $y 2 4
+    lappend switch_risers [list $drain $drain_x $y]
+    lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
+    stub $x_gate $y_gate [dict get $output_tracks rsense]
+    dict lappend output_reach rsense $x_gate
+    set edge [expr {$x + $l / 2.0 + 0.34 + $gap}]
+}
+
+lassign $size(mqr) w l
+set y_mqr [expr {$y_out_activ + 2.6}]
+set x [expr {$block_left + 0.66 + $l / 2.0 + 0.34 + 1.4}]
+set pins [mos mqr $x $y_mqr pmos $w $l]
+set y [expr {$y_mqr + $w / 2.0}]
+foreach net {qc qs} x_strip [list [dict get $pins drain_x] [expr {$x + $l / 2.0 + 0.19}]] {
+    via $x_strip $y 2 4
+    lappend switch_risers [list $net $x_strip $y]
+}
+lassign [wide_gate $x [dict get $pins pad_top]] x_gate y_gate
+stub $x_gate $y_gate [dict get $output_tracks rsense]
+dict lappend output_reach rsense $x_gate
+
+tie ntap [expr {$block_left + 0.3}] [expr {$block_right - 0.3}] [expr {$y_out_rail + 0.15}]
+rect nwell $block_left [expr {$y_out_rail - 0.3}] $block_right [expr {$y_mqr + $w + 0.8}]
+
+# ------------------------------------------------------------------------------
+# Switch-band tracks
+# ------------------------------------------------------------------------------
+# Left-edge assignment: nets in order of their left end, each on the lowest
+# level that is free there. Every terminal rises to its own net only, so no
+# order between levels is needed.
+
+proc assign_levels {spans levels} {
+    set ends   [lrepeat [llength $levels] -1e9]
+    set result [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set found 0
+        for {set k 0} {$k < [llength $levels]} {incr k} {
+            if {[lindex $ends $k] + 0.6 < $left} {
+                lset ends $k $right
+                dict set result $net [lindex $levels $k]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {error "no free switch track for $net"}
+    }
+    return $result
+}
+
+foreach item [concat $switch_stubs $switch_risers] {
+    lassign $item net x
+    dict lappend switch_reach $net $x
+}
+foreach {net x} [list hs $hs_x tail $tail_x gate $gate_x bal $bal_x qd $riser(qd)] {
+    dict lappend switch_reach $net $x
+}
+set spans {}
+dict for {net x_list} $switch_reach {
+    set x_list [lsort -real $x_list]
+    lappend spans [list $net [expr {[lindex $x_list 0] - 0.145}] [expr {[lindex $x_list end] + 0.145}]]
+}
+set switch_tracks [assign_levels $spans $switch_levels]
+
+# a short stub is lengthened to the Metal2 minimum area
+foreach item $switch_stubs {
+    lassign $item net x y
+    set level [dict get $switch_tracks $net]
+    stub $x $y $level
+    if {abs($level - $y) < 0.8} {
+        vwire m2 $x [expr {min($y, $level)}] [expr {min($y, $level) + 0.8}] 0.2
+    }
+}
+foreach span $spans {
+    lassign $span net left right
+    hwire m3 [dict get $switch_tracks $net] $left $right
+}
+foreach item $switch_risers {
+    lassign $item net x y
+    vwire m4 $x [dict get $switch_tracks $net] $y
+    via $x [dict get $switch_tracks $net] 3 4
+}
+foreach net {hs tail gate bal qd} {
+    via [lindex [dict get $switch_reach $net] end] [dict get $switch_tracks $net] 3 4
+}
+
+# ------------------------------------------------------------------------------
 # Miller network: Cc as one block of two plates, Rz beside it
 # ------------------------------------------------------------------------------
 
@@ -613,11 +784,11 @@ hwire m4 [dict get $band ib_y] [expr {$ib_drop - 0.15}] [expr {[dict get $band i
 vwire m1 $vss_x [dict get $band vss_y] [expr {$y_out_rail + 1.8}]
 vwire m1 $vdd_x [dict get $band vdd_y] [expr {$y_vdd_line + 0.15}]
 vwire m4 $vref_x $y_vref [dict get $output_tracks vref]
-vwire m4 $tail_x $y_quad1 [tcl::mathfunc::max {*}[dict get $track_ys tail]]
+vwire m4 $tail_x $y_quad1 [dict get $switch_tracks tail]
 vwire m4 $hs_x   [tcl::mathfunc::min {*}[dict get $track_ys hs]] [dict get $switch_tracks hs]
 vwire m4 $gate_x [dict get $band gate_y] [dict get $output_tracks gate]
 vwire m4 $bal_x  [expr {$y_mirror - 0.795}] [dict get $switch_tracks bal]
-foreach net {ad rsense ctail} tracks [list $switch_tracks $output_tracks $output_tracks] {
+foreach net {qd rsense ctail} tracks [list $switch_tracks $output_tracks $output_tracks] {
     vwire m4 $riser($net) [dict get $track_ys $net] [dict get $tracks $net]
 }
 
@@ -628,6 +799,7 @@ label_on range_hi m3 [lindex [dict get $switch_reach range_hi] 0] [dict get $swi
 label_on vref     m4 $vref_x 30.0 port
 label_on vfb      m3 $x_vfb 5.0 port
 label_on vout     m5 62.55 $y_cc port
+label_on burst    m3 [lindex [dict get $switch_reach burst] 0] [dict get $switch_tracks burst] port
 
 label_on gate     m4 $gate_x 30.0
 label_on release  m3 [expr {$x_landing + 2.0}] $y_release
@@ -636,7 +808,8 @@ label_on bal      m4 $bal_x 15.0
 label_on rsense   m4 $riser(rsense) 40.0
 label_on tap      m3 [expr {$x_right + 0.5}] $y_tap
 label_on hs       m4 $hs_x 20.0
-label_on ad       m4 $riser(ad) 25.0
+label_on ad       m3 [lindex [dict get $switch_reach ad] 0] [dict get $switch_tracks ad]
+label_on qd       m4 $riser(qd) 25.0
 
 # ------------------------------------------------------------------------------
 # Output
