@@ -303,21 +303,21 @@ vwire m2 $ib_x [expr {[lindex $rows 0] + 0.55}] [expr {[lindex $rows end-2] + 0.
 # Switch band
 # ------------------------------------------------------------------------------
 # MBC at the left end, then one row of small devices with every Activ bottom
-# on one line. Sources on vss or vdd go down to the ties on Metal1; other
-# terminals rise on Metal2 to tracks over the row, which are given levels
-# once every net in the band is known (under Switch-band tracks).
+# on one line. Sources on vss or vdd go down to the ties on Metal1. Other
+# terminals rise on Metal2 to tracks over the row, and the tracks are given
+# levels once every net in the band is known.
 
 set y_switch_rail 27.15
 set y_activ       27.8
 set gap           1.2
 set switch_gap    0.6
 set switch_levels {28.9 29.5 30.1 30.7 31.3 31.9 32.5 33.1 33.7 34.3 34.9}
-set switch_stubs  {}                 ;# net x y: Metal2 from (x, y) up to the track
-set switch_risers {}                 ;# net x y: Metal4 from y to the track
+set switch_stubs  {}                 ;# Metal2 from (x, y) to the net's track
+set switch_risers {}                 ;# Metal4 from (x, y) to the net's track
 set switch_reach  [dict create]
 set internal      {rst bst}          ;# series nodes, joined on Metal1
 
-# Gate of a device whose source also rises: the via steps past the source stub
+# gate via beside a rising source
 proc far_gate {x pad_top} {
     set x_via [expr {$x + 0.76}]
     rect m1 [expr {$x - 0.13}] [expr {$pad_top - 0.16}] [expr {$x + 0.13}] [expr {$pad_top + 0.5}]
@@ -326,8 +326,8 @@ proc far_gate {x pad_top} {
     return [list $x_via [expr {$pad_top + 0.355}]]
 }
 
-# MBC: fingers on a gate bar under the device; ib comes up its riser to the
-# bar, tail and hb take every other strip
+# MBC with a gate bar under its fingers, on the ib riser. tail and hb take
+# alternate strips.
 lassign $size(mbc) w l fingers
 set step        [expr {$l + 0.38}]
 set x_mbc       [expr {$ib_x + $step / 2.0}]
@@ -347,7 +347,7 @@ rect m1 [expr {$x_mbc - $bar_end}] [expr {$y_mbc_activ - 0.44}] \
 via $ib_x [expr {$y_mbc_activ - 0.29}] 1 2
 vwire m2 $ib_x [expr {[lindex $rows end-2] + 0.5}] [expr {$y_mbc_activ - 0.14}]
 
-# Small devices. Source is rail, join (to the next drain on Metal1) or a net.
+# A source is on the rail, joined to the next drain on Metal1, or on a track.
 # MASB, MAS and MQ3 are copies in one orientation, and the translinear loop
 # MQ3 MQ4 MQ2 MAD follows them.
 set small {
@@ -620,9 +620,9 @@ rect nwell $well_left [expr {$y_out_rail - 0.3}] $well_right [expr {$y_out_activ
 # ------------------------------------------------------------------------------
 # Receiver loads and follower source, right of the pass device
 # ------------------------------------------------------------------------------
-# MI1P and MBR1P sit on the rail, MQR over them; the three gates take rsense
-# (pbias) from its output track. Drains and MQR's source drop on Metal4 to
-# their tracks in the switch band.
+# MI1P and MBR1P sit on the rail with MQR over them, and their gates take
+# rsense (pbias) from its output track. Drains and MQR's source drop on Metal4
+# to their tracks in the switch band.
 
 set block_left  $well_right
 set block_right 126.9
@@ -662,9 +662,8 @@ rect nwell $block_left [expr {$y_out_rail - 0.3}] $block_right [expr {$y_mqr + $
 # ------------------------------------------------------------------------------
 # Switch-band tracks
 # ------------------------------------------------------------------------------
-# Left-edge assignment: nets in order of their left end, each on the lowest
-# level that is free there. Every terminal rises to its own net only, so no
-# order between levels is needed.
+# Nets take levels in order of their left ends, each the lowest level free
+# there. A terminal only rises to its own track, so the levels need no order.
 
 proc assign_levels {spans levels} {
     set ends   [lrepeat [llength $levels] -1e9]
