@@ -17,9 +17,10 @@ vdomain  vout      link      0
 rvout    vlogic    link      {from_vdd > 0.5 ? 1e12 : 1}
 rvdd     vlogic    logic_dd  {from_vdd > 0.5 ? 1 : 1e12}
 
-* low range 40 nA, high range 500 nA, burst at 100 nA and at 50 uA
-vsel     sel_in    0         pwl(0 1 0.6m 1 0.6001m 0 1.2m 0 1.2001m 1)
-vburst   burst_in  0         pwl(0 1 1.25m 1 1.2501m 0)
+* low range 40 nA, high range 500 nA, burst at 100 nA and at 50 uA, then
+* the low and the high range at 50 uA
+vsel     sel_in    0         pwl(0 1 0.6m 1 0.6001m 0 1.2m 0 1.2001m 1 2.5m 1 2.5001m 0)
+vburst   burst_in  0         pwl(0 1 1.25m 1 1.2501m 0 2.2m 0 2.2001m 1)
 viset    iset      0         pwl(0 40n 0.6m 40n 0.601m 500n 1.2m 500n 1.201m 100n
 +                                1.8m 100n 1.81m 50u)
 
@@ -27,11 +28,11 @@ viset    iset      0         pwl(0 40n 0.6m 40n 0.601m 500n 1.2m 500n 1.201m 100
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xcore.release) v(vdd) i(vsup) v(iset) i(vdomain)
-tran 1u 2.2m 0 2u
+tran 1u 2.8m 0 2u
 wrdata iq_vout.txt v(vout) v(xdut.xcore.release) v(vdd) i(vsup) v(iset) i(vdomain)
 alterparam from_vdd = 1
 reset
-tran 1u 2.2m 0 2u
+tran 1u 2.8m 0 2u
 wrdata iq_vdd.txt v(vout) v(xdut.xcore.release) v(vdd) i(vsup) v(iset) i(vdomain)
 .endc
 .end

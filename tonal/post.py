@@ -43,11 +43,14 @@ BURST_EDGES = (0.20e-3, 0.45e-3, 0.70e-3, 0.95e-3)
 BURST_LEAVE = 1.05e-3
 BURST_END = 1.35e-3
 
-# iq windows: low range 40 nA, high range 500 nA, burst at 100 nA and 50 uA
+# iq windows: low range 40 nA, high range 500 nA, burst at 100 nA and 50 uA,
+# low and high range at 50 uA
 IQ_WINDOWS = {"iq_lo_na":          (0.40e-3, 0.60e-3),
               "iq_hi_na":          (1.00e-3, 1.20e-3),
               "iq_burst_sleep_na": (1.60e-3, 1.80e-3),
-              "iq_burst_na":       (2.10e-3, 2.20e-3)}
+              "iq_burst_na":       (2.10e-3, 2.20e-3),
+              "iq_lo_50u_na":      (2.40e-3, 2.50e-3),
+              "iq_hi_50u_na":      (2.70e-3, 2.80e-3)}
 
 
 # ------------------------------------------------------------------------------
@@ -180,6 +183,10 @@ def quiescent(path):
         (current,) = window(t, [supply], t_start, t_stop)
         figures[name] = 1e9 * float(np.mean(current))
     figures["iq_step_na"] = figures["iq_hi_na"] - figures["iq_lo_na"]
+    figures["iq_step_full_na"] = (figures["iq_hi_50u_na"]
+                                  - figures["iq_lo_50u_na"])
+    figures["iq_step_burst_na"] = (figures["iq_burst_na"]
+                                   - figures["iq_hi_50u_na"])
     return figures
 
 
@@ -188,7 +195,7 @@ def iq(folder):
     chip = quiescent(folder / "iq_vout.txt")
     logic = quiescent(folder / "iq_vdd.txt")
     for name in chip:
-        pick = min if name == "iq_step_na" else max
+        pick = min if name.startswith("iq_step") else max
         emit(name, pick(chip[name], logic[name]))
     for name, value in logic.items():
         emit(name.replace("_na", "_vdd_na"), value)
