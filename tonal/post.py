@@ -37,6 +37,10 @@ DIP_START = 1.0e-3
 STEP_EDGES = (0.70e-3, 1.20e-3)
 STEP_END = 1.70e-3
 
+# accuracy windows: low range 40 and 100 nA, high range 0.5 and 5 uA
+ACCURACY_WINDOWS = ((0.90e-3, 1.00e-3), (1.20e-3, 1.30e-3),
+                    (1.50e-3, 1.60e-3), (1.80e-3, 1.90e-3))
+
 # burst sequence: burst rises, four load edges, burst falls, record ends
 BURST_ENTER = 0.10e-3
 BURST_EDGES = (0.20e-3, 0.45e-3, 0.70e-3, 0.95e-3)
@@ -135,14 +139,11 @@ def regulate(folder):
 
 
 def accuracy(folder):
-    lowest, highest = np.inf, -np.inf
-    for name in ("accuracy_low.txt", "accuracy_high.txt"):
-        table = measure.read_table(folder / name, [VOUT, RELEASE, VDD])
-        measure.require_alive(table[VOUT], table[RELEASE] / table[VDD])
-        lowest = min(lowest, table[VOUT].min())
-        highest = max(highest, table[VOUT].max())
-    emit("vout_min", lowest)
-    emit("vout_max", highest)
+    """Output extremes over the settled windows at both ranges' load ends."""
+    t, vout, released = transient(folder / "accuracy.txt")
+    levels = [settled(t, vout, released, *w) for w in ACCURACY_WINDOWS]
+    emit("vout_min", min(levels))
+    emit("vout_max", max(levels))
 
 
 def line(folder):
