@@ -27,8 +27,7 @@ all: layout benches
 netlists: $(NETLISTS)
 
 build/xschem/tonal_core.spice: $(wildcard xschem/tonal_tail.sch xschem/tonal_ea.sch \
-                                 xschem/tonal_pass.sch xschem/tonal_miller.sch \
-                                 xschem/tonal_step.sch)
+                                 xschem/tonal_pass.sch xschem/tonal_miller.sch)
 
 # xschem can exit 0 without writing a netlist, so the file is checked too
 build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc

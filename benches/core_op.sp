@@ -15,12 +15,6 @@ vvref    vref      0    {vref}
 efb      vfb       0    vout  0  0.8333
 iload    vout      0    40n
 
-* The step paths hold nodes that only leakage sets (fq between two off
-* devices). At ss_cold the default gmin stepping then fails, source stepping
-* follows it, and the transient fallback stops mid-way through a supply ramp.
-* Finer gmin steps let source stepping reach the true operating point.
-.option gminsteps=100
-
 .control
 op
 let vout_v    = v(vout)

@@ -7,15 +7,14 @@ box values 0 0 0 0
 set top tonal_core
 load $top
 source layout/tonal_lib.tcl
-source layout/tonal_step.tcl
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Bands from the bottom: supply-step paths (y -23 to -1), amplifier (0 to
-# 10.5), tail units and switch row (10.5 to 35), output devices and the
-# Miller block (35 to 122.5). Ground and supply rise on Metal1 spines at the
-# left and right edges, long nets on Metal4 trunks beside them.
+# Bands from the bottom: amplifier (y 0 to 10.5), tail units and switch row
+# (10.5 to 35), output devices and the Miller block (35 to 122.5). Ground and
+# supply rise on Metal1 spines at the left and right edges, long nets on
+# Metal4 trunks beside them.
 
 set vss_x   0.55                 ;# Metal1 spines
 set vdd_x   127.45
@@ -24,7 +23,6 @@ set tail_x  2.5
 set hs_x    3.5
 set gate_x  124.5
 set bal_x   91.0                 ;# bal rises beside the mirror, far from gate
-set ib_drop 5.5                  ;# ib down to the step band
 
 # sizes from the schematic that the placement below follows: w l (fingers)
 array set size {
@@ -762,30 +760,15 @@ via $riser(rsense) [dict get $output_tracks rsense] 3 4
 via $riser(ctail)  [dict get $output_tracks ctail]  3 4
 
 # ==============================================================================
-# Supply-step band
-# ==============================================================================
-# ib leaves its Metal2 riser under the first unit row and drops on Metal4
-# beside the trunks.
-
-set band [step_band $vss_x $vdd_x $gate_x]
-set y_ib_jog [lindex $rows 0]
-vwire m2 $ib_x [expr {$y_ib_jog - 0.145}] [expr {[lindex $rows 0] + 0.55}]
-via $ib_x $y_ib_jog 2 3
-hwire m3 $y_ib_jog [expr {$ib_drop - 0.145}] [expr {$ib_x + 0.145}]
-via $ib_drop $y_ib_jog 3 4
-vwire m4 $ib_drop [dict get $band ib_y] $y_ib_jog
-hwire m4 [dict get $band ib_y] [expr {$ib_drop - 0.15}] [expr {[dict get $band ib_x] + 0.15}]
-
-# ==============================================================================
 # Spines, trunks and labels
 # ==============================================================================
 
-vwire m1 $vss_x [dict get $band vss_y] [expr {$y_out_rail + 1.8}]
-vwire m1 $vdd_x [dict get $band vdd_y] [expr {$y_vdd_line + 0.15}]
+vwire m1 $vss_x [expr {$rail_quad1 - 0.15}] [expr {$y_out_rail + 1.8}]
+vwire m1 $vdd_x $y_mirror_tap [expr {$y_vdd_line + 0.15}]
 vwire m4 $vref_x $y_vref [dict get $output_tracks vref]
 vwire m4 $tail_x $y_quad1 [dict get $switch_tracks tail]
 vwire m4 $hs_x   [tcl::mathfunc::min {*}[dict get $track_ys hs]] [dict get $switch_tracks hs]
-vwire m4 $gate_x [dict get $band gate_y] [dict get $output_tracks gate]
+vwire m4 $gate_x [expr {$y_mirror + 0.605}] [dict get $output_tracks gate]
 vwire m4 $bal_x  [expr {$y_mirror - 0.795}] [dict get $switch_tracks bal]
 foreach net {qd rsense ctail} tracks [list $switch_tracks $output_tracks $output_tracks] {
     vwire m4 $riser($net) [dict get $track_ys $net] [dict get $tracks $net]

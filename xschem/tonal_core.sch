@@ -36,11 +36,6 @@ C {tonal_pass.sym} 800 0 0 0 {name=xpass}
 C {lab_pin.sym} 800 -60 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 720 0 0 0 {name=l15 lab=gate}
 C {lab_pin.sym} 880 0 0 1 {name=l16 lab=vout}
-C {tonal_step.sym} 1100 200 0 0 {name=xstep}
-C {lab_pin.sym} 1100 140 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1100 260 0 0 {name=l80 lab=vss}
-C {lab_pin.sym} 1020 200 0 0 {name=l81 lab=ib}
-C {lab_pin.sym} 1180 200 0 1 {name=l82 lab=gate}
 C {tonal_miller.sym} 800 200 0 0 {name=xmiller}
 C {lab_pin.sym} 720 200 0 0 {name=l17 lab=gate}
 C {lab_pin.sym} 880 200 0 1 {name=l18 lab=vout}
