@@ -11,17 +11,19 @@ TONAL: two-range 0.6 V nanopower low-dropout regulator
 
 TONAL regulates 0.600 V from a 1.08 to 1.32 V supply for the always-on
 domain of a wearable biosignal chip. It is built on IHP SG13G2 with sg13_lv
-devices only and draws 67 nA in its low range at tt (section 4). The low range holds loads of
-40 to 100 nA, and the high range holds 0.5 to 5 uA. One CMOS pin selects the
-range, and the macro needs no clock.
+devices only and draws 67 nA in its low range at tt (section 4). The low
+range holds loads of 40 to 100 nA, the high range 0.5 to 5 uA and the burst
+range 5 to 50 uA for a radio. Two select pins, which accept a high of
+``vout`` or ``vdd``, choose the range, and the macro needs no clock.
 
 The loop is a two-stage Miller loop. A weak-inversion NMOS pair with a PMOS
 mirror load drives the gate of a PMOS pass device, Rz and Cc run from the
 output to that gate, and a 5/6 rhigh divider closes the loop against a 0.5 V
 reference from outside. The range pin scales the amplifier's tail current
 with the load, so the crossover keeps its place below the output pole in
-both ranges. Below 0.5 uA the high range's tail follows the pass current,
-so it crosses like the low range. A hold keeps the pass gate at ``vdd``
+each range. In the high and burst ranges the switched part of the tail
+follows the square root of the pass current, so light loads cross like the
+low range, and in the burst range a ceiling of about 1 uA limits it. A hold keeps the pass gate at ``vdd``
 until the supply is above about 0.95 V and for about 200 us after, which
 covers supply ramps of 10 us to 5 ms and supply dips.
 
@@ -154,6 +156,11 @@ benches in both ranges at every corner, with ``range_hi`` driven from the
 
 4. Electrical characteristics
 =============================
+
+The tables below describe the macro before the burst range, the range
+receivers and the square-root follower were added. The README's results
+section gives the figures of the sign-off run of that change, and the rows
+it left open are on ``signoff/pending``.
 
 Every figure below comes from the sign-off run of ``signoff/tonal.toml`` at commit 83e0759 (signoff 1.6c), which ended SIGNOFF PASS.
 "Extracted" means that ``tonal_core`` was simulated from its drawn layout

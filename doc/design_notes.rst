@@ -491,8 +491,9 @@ this run's figures.
 6. Fast supply steps
 ====================
 
-A supply step of 1.08 to 1.32 V with 10 us edges carried the output out of
-the 5 % window. Above the crossover Cc holds the pass gate to ``vout``, so the
+The paths described in this section are not in the core as it stands (note
+6.4). A supply step of 1.08 to 1.32 V with 10 us edges carried the output out
+of the 5 % window. Above the crossover Cc holds the pass gate to ``vout``, so the
 step appears across the pass device's source and gate, and the amplifier can
 move the gate only at I_tail / Cc. The ``line_step`` bench runs the step up at
 0.7 ms and down at 1.2 ms in both ranges (40 nA and 500 nA) with 0 and 20 pF
@@ -683,6 +684,25 @@ ratio 0.66 (0.66 before) and the supply rejection at 10 kHz, 1.08 dB at tt
 and 0.36 dB at ff_hot (0.50 before), are from the first cut. The paths are
 off in small signal, so the change at ff_hot comes from the resized MPU.
 
+6.4 Step paths withdrawn from the core
+======================================
+
+The paths were drawn as a band under the core, and the core passed DRC and
+LVS with them. On the extracted core the regulator's DC operating points
+then failed at ss_cold in every bench, and the simulator's transient
+fallback took far longer than before. ``signoff sim signoff/tonal.toml loop
+--corner ss_cold`` ran 15.4 minutes with the paths and 8.9 minutes without
+them, and ``accuracy`` on the schematic at ss_cold ran 42 s against 27 s.
+The model's open-loop deck found no DC point at ss_cold with the paths (the
+run ends "open_low: no DC operating point with the loop open"), and 65 s
+after it did without them. The paths hold nodes that only leakage sets (for
+example the source of the falling path's switch), and those nodes keep
+Newton from converging. The paths were therefore taken out of the core, its
+schematic and its layout, and finding R17 stays open with the three
+``line_step`` rows on ``signoff/pending``. Their cell, layout band and the
+attempts above remain in the project's history. MPU stays at 1u/1u, for the
+reason given in note 6.1.
+
 7. Range pins and the burst range
 =================================
 
@@ -782,3 +802,24 @@ stacked, and the off PMOS in the select logic and the reference switches
 are 0.5 um long, which leaks 0.07 nA at ff_hot against 0.4 nA at minimum
 length (plain ngspice on single devices). The range driver MI2P was
 lengthened and the range receiver's input stacked for the same reason.
+
+8. Simulation time of the drawn core
+====================================
+
+With the new tail drawn, the DC operating point of the extracted core fails
+at most corners and samples and the simulator falls back to its transient
+operating point. ``accuracy`` swept the load in DC twice a run, and each
+sweep paid for that fallback, so a run took about 100 s at ss_cold (sign-off
+run of this change, stopped after 144 of its 360 runs). The bench now takes
+the output at both ranges' load ends from one transient that starts at
+power-up, which gave 0.5959 V and 0.6002 V at ss_cold against 0.5960 V and
+0.6003 V from the DC sweeps in 19 s (``signoff sim signoff/tonal.toml
+accuracy --corner ss_cold --samples 0``). The fallback's transient was
+shortened from 5 ms to 2 ms, which gave the same sweep within 0.2 uV on one
+extracted sample at ss_cold (plain ngspice) in about half the time. The
+model's closed-loop starts pass each point's node voltages to the next as
+nodesets and run the line sweep only in the low range, which cut the model
+run at tt on the schematic from 189 s to 46 s.
+With these changes ``.ci/run`` took 32 minutes on 8 cores in a fresh clone
+of commit 39dcd92, over the 25 minute aim, so the CI time stays on
+``signoff/pending``.

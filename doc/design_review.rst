@@ -6,8 +6,9 @@
 1. TONAL design review
 ======================
 
-The plan was reviewed before circuit work, and a second review of the plan
-followed. Both worked concrete cases by hand and with small-signal models. No
+The plan was reviewed before circuit work, a second review of the plan
+followed, and a third review measured the drawn core and read the plan of the
+burst range and the supply flag. Both worked concrete cases by hand and with small-signal models. No
 finding was simulated before the fix was chosen, so each one is covered by a
 run of the sign-off configuration (``signoff/tonal.toml``) or by a test.
 
@@ -75,9 +76,13 @@ the check that covers it.
      - With ``range_hi`` cut from the tail, every locked row passes.
      - Serious
      - ``iq`` prints the step from low to high range.
-     - Own row ``iq_step`` (at least 50 nA) and the planted fault
+     - Own rows ``iq_step`` (at least 50 nA at 500 nA, on
+       ``signoff/pending`` since the follower of R18) and ``iq_step_full``
+       (at least 60 nA at 50 uA), and the planted fault
        ``range_switch_inverted`` (the range switch driven by the wrong phase,
-       in the schematic and the layout alike).
+       in the schematic and the layout alike), aimed at ``iq_step_full``.
+       ``iq_step_burst`` and the fault ``burst_switch_inverted`` do the same
+       for the burst switch.
    * - R6
      - A range change at 100 nA runs the high range below its design load,
        with 22 to 33 degrees, which must not be judged as a locked load.
@@ -201,3 +206,84 @@ the check that covers it.
        ``layout/check_rules.py`` measures them in full.
      - ``make layout`` runs the rule script on the drawn core;
        ``tests/test_check_rules.py`` holds the cases the deck passes.
+   * - R17
+     - A supply step between 1.08 and 1.32 V with 10 us edges carries the
+       output to about 0.79 V on the rise and below 0.4 V after the fall,
+       because above the crossover Cc holds the gate to ``vout``.
+     - Serious
+     - Open. Switched paths that sense ``vdd`` and drive the gate were built
+       and drawn and held 0.543 to 0.682 V on the schematic, but the drawn
+       core's DC operating point and the model's open-loop point failed with
+       them, so they were withdrawn (design notes 6.1 to 6.4). The hold
+       pull-up MPU is 1u/1u, so it no longer pushes the gate while the
+       release node lags a rising supply.
+     - ``line_step`` with own rows ``line_step_min``, ``line_step_max`` and
+       ``line_step_settle``, listed on ``signoff/pending``.
+   * - R18
+     - The pass-current follower's local loop outgrows the main loop in the
+       high range at 200 to 300 nA, so the loop gain at 1 mHz has the wrong
+       sign.
+     - Serious
+     - The follower grows as the square root of the pass current through a
+       translinear loop, so its local loop gain stays near one half (design
+       note 7.2). The high range then carries 25 nA of tail at 500 nA, and
+       ``iq_step`` misses its 50 nA.
+     - ``loop`` from 1 mHz, whose margin measurement refuses a loop gain of
+       the wrong sign, with own rows ``pm_follow`` (200 and 300 nA) and the
+       burst range's light loads; ``iq_step`` on ``signoff/pending``.
+   * - R19
+     - A range pin driven high from the 0.6 V domain draws microamperes
+       through the core's input inverter.
+     - Serious
+     - Each select enters through a starved stage, a stacked short NMOS
+       against a 1 nA PMOS source from the release mirror, then an inverter
+       on ``vdd``. The pin tables allow a high of ``vout`` or ``vdd``.
+     - Every bench drives the selects from an sg13g2_inv_1 on ``vout``;
+       ``iq`` and ``range`` also run with the drivers on ``vdd``.
+   * - R20
+     - The supply flag has no current budget beside a low range near its
+       limit.
+     - Serious
+     - Open: the flag is not built.
+     - ``brownout_flag`` on ``signoff/pending``.
+   * - R21
+     - A copy of the hold's comparator cannot fit the flag's thresholds.
+     - Serious
+     - Open: the flag is not built.
+     - ``brownout_flag`` on ``signoff/pending``.
+   * - R22
+     - An internal sink for the burst range costs its own budget and droops
+       when it switches.
+     - Serious
+     - Struck. The burst tail follows the pass current up to a ceiling of
+       about 1 uA (MBC), and no sink is built.
+     - ``burst`` (entering burst at the sleep load) and ``iq_burst_sleep``.
+   * - R23
+     - CI time has no room for the burst and flag rows, because the divider
+       fault reruns a 30-sample row at four corners.
+     - Serious
+     - The divider fault is aimed at the model's nominal-sample row
+       ``model_vout_nom_max``, ``accuracy`` is one transient, and the
+       transient operating point runs 2 ms (design note 8).
+     - The CI time that the README records.
+   * - R24
+     - The burst tail cannot be sized from the crossover over output pole
+       alone, because the loop gain flattens above the Rz zero.
+     - Minor
+     - The burst tail was sized with ``loop`` at the burst loads, which
+       includes the gate and mirror poles.
+     - ``loop`` with own rows ``pm_burst`` (5 and 50 uA) and
+       ``pm_burst_light`` (40 nA, 300 nA, 1 uA).
+   * - R19b
+     - Lesser findings of the third review: a pending row that named a tool
+       fault, a check named for the tail although it senses ``ib``, a
+       no-load margin called stable, floating nets at the ends of Rz, a
+       singular matrix and an r3_cmc vmax warning, and figures that pointed
+       to the plan.
+     - Minor
+     - The row was removed and the README says which cells are extracted;
+       the check is named for the bias and the hold; the margin is given as
+       measured; the floating nets are the rhigh bodies (design note 3.1);
+       the warnings come from runaway Newton iterates (design note 3.2); the
+       figures are stated.
+     - ``tests/test_measure.py`` and the documents.

@@ -2,14 +2,17 @@
 
 TONAL is a two-range 0.6 V nanopower low-dropout regulator macro for the
 always-on domain of a wearable biosignal chip, on IHP SG13G2 with sg13_lv
-devices. The low range holds 40 to 100 nA, the high range 0.5 to 5 uA, from a
-1.08 to 1.32 V supply over 0 to 70 C, with a 0.5 V reference from outside.
+devices. The low range holds 40 to 100 nA, the high range 0.5 to 5 uA and
+the burst range 5 to 50 uA for a radio, from a 1.08 to 1.32 V supply over 0
+to 70 C, with a 0.5 V reference from outside.
 
 The error amplifier is a single-stage NMOS pair with a PMOS mirror load, all
 in weak inversion, so its gain does not depend on its tail current. The range
-pin scales that tail, which keeps the Miller-compensated loop at a fixed
-fraction of the output pole in both ranges. Below its minimum load the high
-range follows the pass current, so it crosses like the low range. A hold
+pin scales that tail. In the high and burst ranges the switched part of the
+tail follows the square root of the pass current, so the light loads cross
+like the low range and the follower's own loop stays below one, and in the
+burst range a 1 uA ceiling limits it. The selects accept a high of `vout` or
+`vdd`. A hold
 keeps the pass gate at `vdd` until the supply is above about 0.95 V and for
 about 200 us after, which covers supply ramps of 10 us to 5 ms and dips.
 
@@ -55,6 +58,20 @@ may rise before the active load starts.
 | high | 0.5 to 5 uA | 40 nA (30 degrees) | 36.1 degrees, ff_wcs |
 
 ## 2. Results
+
+The burst range, the range receivers and the square-root follower were
+added after the run below. The sign-off run of that change (fresh clone,
+`.ci/run`, extracted core) ended SIGNOFF FAIL only on rows that are now on
+`signoff/pending`: the burst sequence's deviation (180 to 197 mV), settling
+(231 to 296 us) and leaving (131 to 157 mV), `iq_step` (14.5 to 34.4 nA),
+the three `line_step` rows, and runs that stopped with "timestep too small"
+or found no open-loop point (one accuracy sample, startup at ff_hot, ten
+model samples at ss_cold). In that run the locked phase margin was 47.7
+degrees worst (ff_wcs), the burst output 0.591 to 0.598 V with 2.6 mV of
+line change, the burst range's margin at least 92.8 degrees at 5 and 50 uA
+and 33.9 degrees at its light loads, and the low range drew 67.1 nA at tt
+and 133.2 nA at ff_hot. Its figures replace the tables below once the open
+rows are closed.
 
 The figures below come from the sign-off run of `signoff/tonal.toml` at
 commit 83e0759 (signoff 1.6c), which ended SIGNOFF PASS. `tonal_core` was
@@ -164,7 +181,8 @@ temperature grid and checks its noise against the transistors' in
 thermal noise against 4kTR. After `make test`, `make curves` draws the
 datasheet's curves in `doc/curves/` from that sign-off run. CI calls
 `.ci/run`, which installs what the run needs and then calls `make test`;
-it takes about 27 minutes on 8 cores.
+it took 32 minutes on 8 cores in a fresh clone of the commit that added the
+burst range (over the 25 minute aim, design note 8).
 
 ## 5. Tools
 
