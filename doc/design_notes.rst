@@ -823,3 +823,210 @@ run at tt on the schematic from 189 s to 46 s.
 With these changes ``.ci/run`` took 32 minutes on 8 cores in a fresh clone
 of commit 39dcd92, over the 25 minute aim, so the CI time stays on
 ``signoff/pending``.
+
+9. Defined nodes and converging operating points
+================================================
+
+9.1 Reference sink nodes lifted past the supply
+===============================================
+
+One accuracy run (ss_cold, 1.32 V, 0 C, sample 5) stopped 7.7 us into the
+power-up ramp with "timestep too small" at ``vref``. In that run the nodes
+between the reference's short and long mirror devices, ``sink_a`` to
+``sink_d``, rose to 2.68 V at 7.1 us while ``vdd`` was 0.94 V and the
+mirror gate 0.28 V (plain ngspice on that run's deck). The same rise
+appeared with trap integration and with a 10 ns step limit, so it was not
+the integrator. A lone 0.2u/3u over 0.2u/80u NMOS stack, its gate ramped
+from 0.1 to 0.3 V in 2 us, lifted its middle node to 2.46 V at ss and
+2.40 V at tt, and the 80u device alone, its drain reached only through
+1e15 Ohm, lifted it to 3.0 V. With a 20u bottom device the node stayed at
+46 mV. The
+quasi-static charge model hands part of the 80u channel's inversion charge
+to the drain as the channel forms, and the middle node holds a few tenths
+of a femtofarad and conducts only picoamperes, so it is driven far past any
+rail before the devices drain it. No real node does this, but the deck
+stops on it.
+
+Each long device is now four 0.2u/20u units in series. The stack's middle
+nodes stay below 0.16 V at ss, tt and ff in the same ramp, and all 30
+samples of that accuracy case run, giving 0.5914 and 0.6056 V as mean and
+3 sigma (``signoff sim signoff/tonal.toml accuracy --corner ss_cold
+--samples 30 --at vdd=1.32 --at temp=0``, with the core as it was before
+note 9.2). ``ib`` reads 3.96 nA at tt (``bias_start``).
+
+9.2 Nodes held by leakage in the tail
+=====================================
+
+In the low range with burst off, the receivers' input stacks left ``rst``
+and ``bst`` between two off devices, the high range's foot ``ha`` sat
+between the limiting devices and the open range switches, the burst path's
+``hb`` and ``hbs`` floated above its open foot, and the follower's supply
+``qs`` floated between its two open PMOS switches. Their levels came from
+leakage, and they differed between the schematic and the extracted core.
+The DC operating point of the extracted core then failed in gmin and source
+stepping at 8 of 39 points at tt, ff_hot and ff_wcs (plain ngspice, one
+``op`` a point: low range at 0, 40 and 100 nA, high range at 40 nA to 5 uA,
+burst at 40 nA to 50 uA, each at the corner's supply).
+
+Ten small NMOS devices now hold these nodes in every range:
+
+- ``rst`` and ``bst`` go to vss while their select is low (MKR, MKB).
+- ``hb`` and ``hbs`` are parked on ``tail`` outside burst (MKHB, MKHBS),
+  so the burst path's devices have no voltage across them and the boost
+  switch between them changes nothing.
+- ``ha`` is parked on ``tail`` in the low range through two series
+  switches on ``burst_b`` and ``range_b`` (MKHA1, MKHA2). Their middle node
+  ``hm`` goes to ``ha`` in the high range and to ``tail`` through MKHA3 on
+  ``burst_on`` in burst, so it has a driven level in every range.
+- ``qs`` goes to vss in the low range through MKQS1 and MKQS2, with the
+  middle node ``qsm`` held in the same way by MKQS3.
+
+All 39 points then converge in DC at tt, ff_hot and ff_wcs on the redrawn
+core. The cost in the low range is given with the sign-off run in the
+README. The core alone with its 40 nA load (``core_op``, ideal 4 nA bias)
+draws 125.9 nA at ff_hot against 124.8 nA before (``signoff run
+signoff/tonal_core.toml`` and ``signoff sim`` of the previous core).
+
+Four other forms were tried and dropped:
+
+- A NOR of ``range_on`` and ``burst_on`` driving single parking switches.
+  Its own middle node was held by a third NMOS, but at tt all three
+  low-range points and the high range at 5 uA fell back. With ``gshunt``
+  stepped by hand, the solution had a turning point near 6.6e-10 S, where
+  the receivers' 1 nA pull-ups sit near the NOR's threshold.
+- A keeper on ``qc`` beside the one on ``qs``. The burst range at 50 uA then
+  fell back at ff_hot and ff_wcs.
+- Parks of 0.3u/2u, to limit what flows while a park overlaps its foot
+  switch at a range change. With a 2u ``qs`` keeper as well, ``qs`` rose
+  under the switches' leakage and the core drew 495 nA at ff_hot in
+  ``core_op``. With the ``qs`` keeper short, ``core_op`` drew 159 nA at
+  ff_hot and its DC point at ss_cold fell back to a state with the hold
+  still engaged.
+- The same long parks without the keepers on ``rst`` and ``bst``: the core
+  drew 126 nA, but the high range at 100 nA, 200 nA and 5 uA fell back at
+  tt, and the loop bench took the fallback four times at tt in the
+  sign-off run.
+
+``qc`` and ``hs`` are left without a switch. In the low range ``qc`` sits
+within a few millivolts of ``ad`` through the follower's diode, and ``hs``
+a little below ``tail`` through the 22 high-range units, each held by a
+device in weak conduction at about 1e10 Ohm. ``hs`` cannot be parked on
+``tail``, because the start-up boost pulls it to vss in the low range, and
+a park there would short the tail.
+
+9.3 First point of a DC sweep
+=============================
+
+``burst_dc`` at tt fell back at 5 uA and 1.08 V, and its fallback then
+stopped too, so ngspice wrote no table for that load. The post read the
+50 uA table alone and printed its figures. An operating point at the same
+supply and load converged through gmin stepping, and so did the sweep with
+100 iterations for its first point. ngspice gives an operating point 100
+Newton iterations (itl1) but the first point of a DC sweep only 50 (itl2),
+so ``signoff/tonal.toml`` now sets itl2 to 100. On the final core the
+same first point still takes the fallback at tt, which now finds it. That
+point converged as an operating point and as the first point of a
+downward sweep, so the failure is marginal, and it stands on
+``signoff/pending``. The posts now also demand exactly the tables that
+each deck writes, so a case that writes none fails its bench.
+
+9.4 Time step too small at the end of the boost
+===============================================
+
+With the nodes of note 9.2 held, the sign-off run at ss_cold still stopped
+with "timestep too small" at ``vref`` in one accuracy sample (1.32 V, 0 C,
+sample 5, 516 us), in ``startup`` on the 5 ms ramp (4.88 ms), in
+``line_step`` 110 us after the falling edge, and in three of 30 model
+samples, whose transient fallback stopped the same way. In the accuracy
+run ``bal`` rose from 0.07 to 0.50 V over the last 1.5 us before the stop,
+as the boost was about to end (plain ngspice on the run's deck with every
+node saved). The boost inverter was a minimum inverter on ``bal``, so its
+output fell within the solver's step once ``bal`` crossed its threshold,
+and the switches it drives release ``hs`` and ``hb`` at once.
+
+The inverter's NMOS now sinks through one 1u/10u unit on ``ib`` (MBNS), so
+``boost`` falls at about 4 nA into its gate load, in about a microsecond.
+The rising edge, which starts the boost, is unchanged. All six stopped
+decks then ran to their end, on the extracted netlist with the sink added.
+The sink also bounds the inverter's current to 4 nA while ``bal`` sits near
+its threshold, the failure of note 1.3.
+
+9.5 Operating points at ss_cold
+===============================
+
+At ss_cold the DC operating point still fails at every load and range, and
+the simulator's transient fallback finds it. The hold's supply divider
+causes most of it. Its four 1u/10u PMOS diodes carry 115 pA at ss, 0 C and
+1.08 V, against 3.4 nA at tt and 38 nA at ff_hot (plain ngspice on the
+stack alone), so ``tap``, ``sv1`` and ``sv3`` are held at about 3e8 Ohm.
+During gmin and source stepping ``tap`` is dragged below ``vref`` and
+crosses it again late in the stepping, and there the hold's comparator
+switches the pass gate between its hold and the loop, a step in the
+solution that neither method follows. With ``gshunt`` stepped by hand the
+solution was dead (``vout`` near 0 V) down to 3e-10 S and regulating at
+1e-10 S. With ``tap`` driven by an ideal half of ``vdd``, 10 of the 13
+points converged in DC. Larger divider devices would raise the ff_hot
+current in proportion, so the divider was kept, and the benches that need
+the fallback at ss_cold are listed on ``signoff/pending`` with this cause.
+
+9.6 Select-switch faults moved to the core's own row
+=====================================================
+
+The planted faults that drive the range switch from ``range_b`` and the
+burst foot from ``burst_b`` were aimed at ``iq_step_full`` and
+``iq_step_burst``. With the parks of note 9.2, each slip closes a foot
+whose node is parked on ``tail`` in the low range, so the tail is pulled to
+vss and the output leaves its window (0.642 V at tt in ``iq``). Every
+regulator bench then refuses the point and prints no figure, which signoff
+counts as an error, not as a caught fault. Both faults are now aimed at
+``core_vout`` in ``signoff/tonal_core.toml``, which reads the core's
+output in one operating point a corner and prints it whatever its level.
+They are caught with 0.708 and 0.865 V at ff_hot.
+
+9.7 Supply-step figures voided at an unsettled corner
+=====================================================
+
+The ``line_step`` post judged settling before it printed anything, and it
+raised when the low range had not settled before the falling edge, so the
+corner printed no figure at all. It now prints the output's extremes
+first. An edge after which the output is still outside the band or still
+moving at the next edge gets the whole window as its settling time, and
+the edges are 600 us apart, so such a case reads as a failing number above
+the 500 us limit.
+
+9.8 Range change inside the accuracy run
+========================================
+
+With the nodes of note 9.2 held, accuracy runs still stopped with
+"timestep too small" 30 ns into the change from the low to the high range
+(one of 360 at tt, 0 C, 1.08 V, sample 6, and three at ff_hot). Every node
+of the core was still at that instant, and the step had just dropped from
+10 us to 10 ns at the select edge. Lengthening any one of the parks, or the
+``qs`` keeper alone, removed the stop in that sample, so it is marginal and
+its cause was not found. ``accuracy`` now powers up each range on its own
+(1.3 ms each), because the output level is its figure. The range change
+itself is judged by ``range``, with 100 ns edges, at every corner.
+
+The power-up transients then stopped in one of 360 runs at ss_cold (0 C,
+1.08 V, 613 us into the low range's record, with every node moving
+smoothly), and in two with a 5 us step limit. With a 2 us step limit, the
+startup bench's own, all 360 runs end (``signoff sim signoff/tonal.toml
+accuracy --corner C --samples 30`` at tt, ss_cold and ff_hot).
+
+9.9 Model starts at ss_cold
+===========================
+
+In 3 or 4 of the 30 model samples at ss_cold a closed-loop start failed:
+its DC point failed, and the transient fallback from a supply step then
+stopped with "timestep too small". A fallback that ramps the supplies
+(``optran`` with a 10 us ramp) passed in those samples, but in a DC sweep
+it left every point after the first at zero supply, and in the open-loop
+benches it returned states that do not regulate, so it was not kept. The
+transistors' line case now starts its sweep from the low range's
+closed-loop point at 1.08 V and 100 nA, passed as nodesets. A closed-loop
+start whose DC point and fallback both fail is taken from a power-up
+transient instead (``benches/model_power.sp``, the startup bench's 10 us
+ramp and time step). Its state is only a start: the open-loop deck must
+still converge from it in DC, with the release node high and a real loop
+gain at 1 mHz, or the run fails.
+

@@ -8,7 +8,9 @@
 
 The plan was reviewed before circuit work, a second review of the plan
 followed, and a third review measured the drawn core and read the plan of the
-burst range and the supply flag. Both worked concrete cases by hand and with small-signal models. No
+burst range and the supply flag. A fourth review measured the burst range as
+landed, and a fifth read the plan for the high-range tail and the fast gate
+paths. Both worked concrete cases by hand and with small-signal models. No
 finding was simulated before the fix was chosen, so each one is covered by a
 run of the sign-off configuration (``signoff/tonal.toml``) or by a test.
 
@@ -78,11 +80,11 @@ the check that covers it.
      - ``iq`` prints the step from low to high range.
      - Own rows ``iq_step`` (at least 50 nA at 500 nA, on
        ``signoff/pending`` since the follower of R18) and ``iq_step_full``
-       (at least 60 nA at 50 uA), and the planted fault
-       ``range_switch_inverted`` (the range switch driven by the wrong phase,
-       in the schematic and the layout alike), aimed at ``iq_step_full``.
-       ``iq_step_burst`` and the fault ``burst_switch_inverted`` do the same
-       for the burst switch.
+       (at least 60 nA at 50 uA), and ``iq_step_burst`` for the burst
+       switch. The planted faults ``range_switch_inverted`` and
+       ``burst_switch_inverted`` (each switch driven by the wrong phase, in
+       the schematic and the layout alike) now pull the parked tail to vss,
+       so they are aimed at the core's own ``core_vout`` (design note 9.6).
    * - R6
      - A range change at 100 nA runs the high range below its design load,
        with 22 to 33 degrees, which must not be judged as a locked load.
@@ -274,6 +276,90 @@ the check that covers it.
        includes the gate and mirror poles.
      - ``loop`` with own rows ``pm_burst`` (5 and 50 uA) and
        ``pm_burst_light`` (40 nA, 300 nA, 1 uA).
+   * - R25
+     - Locked rows were moved onto the pending list after one accuracy run
+       and one start-up run stopped with "timestep too small".
+     - Serious
+     - The rows left the list. The stops came from the reference's 80u
+       mirror devices and from the boost inverter's fast edge, and both were
+       mended in the circuit (design notes 9.1 and 9.4). Marginal stops
+       that moved with unrelated changes remained; ``accuracy`` now powers
+       up each range on its own with the startup bench's 2 us step limit,
+       and the model's starts have a power-up fallback (design notes 9.8
+       and 9.9).
+     - ``signoff run signoff/tonal.toml``: ``vout_min``, ``vout_max``,
+       ``startup`` and the model's 3-sigma rows with every run giving a
+       value.
+   * - R26
+     - Nodes held only by leakage in the low range, and DC operating points
+       that need the transient fallback.
+     - Serious
+     - Ten switches hold ``rst``, ``bst``, ``ha``, ``hb``, ``hbs`` and
+       ``qs`` in every range, and ``qc`` and ``hs`` are held by devices in
+       weak conduction, for the reasons of design note 9.2. The ss_cold
+       cause is the hold's 115 pA supply divider (design note 9.5).
+     - The sign-off run's notes; the ss_cold benches on
+       ``signoff/pending`` as ``ss_cold_op``.
+   * - R27
+     - The high range crosses at 0.07 to 0.16 of its output pole at 0.5 uA.
+     - Serious
+     - Open: the stepped high-range tail is not built.
+     - ``iq_step`` on ``signoff/pending``; ``loop_ratio_hi`` has no lower
+       bound yet.
+   * - R28
+     - The follower's minimum-size devices set the light-load margins by
+       mismatch.
+     - Serious
+     - Open: the follower is not resized.
+     - Not covered yet: the light-load margin rows judge the nominal sample.
+   * - R29
+     - The supply-step post voids all three figures at a corner that has
+       not settled before the falling edge.
+     - Serious
+     - The post prints the extremes first and gives an unsettled edge its
+       whole 600 us window as a settling time (design note 9.7).
+     - ``line_step`` rows with a value at every corner, listed on
+       ``signoff/pending``.
+   * - R30
+     - The burst sequence needs about 1 uA at the gate, which the tail never
+       gives.
+     - Serious
+     - Open: the gate boost and supply-edge path are not built.
+     - ``burst_dev``, ``burst_settle`` and ``burst_leave`` on
+       ``signoff/pending``.
+   * - R31
+     - Leaving burst is measured on the sleep ramp's decay.
+     - Moderate
+     - Open.
+     - ``burst_leave`` on ``signoff/pending``.
+   * - R32
+     - No follower law both holds the light-load margin and keeps its local
+       loop below one.
+     - Serious
+     - Open: the plan's stepped tail is not built.
+     - ``iq_step`` on ``signoff/pending``.
+   * - R33
+     - A ``vout``-sensing gate path cannot be biased within its budgets.
+     - Serious
+     - Struck from the plan; nothing was built.
+     - The burst rows on ``signoff/pending`` until the pair-driven boost is
+       built.
+   * - R34
+     - A ``vout``-sensing path cannot meet the supply-step row even when
+       lossless.
+     - Serious
+     - Open: the ``vdd``-sensing path is not built.
+     - ``line_step`` rows on ``signoff/pending``.
+   * - R35
+     - Class-B sense nodes are held only by leakage.
+     - Serious
+     - Open: the paths are not built. Their nodes must follow note 9.2.
+     - The sign-off run's fallback notes, once the paths exist.
+   * - R36
+     - The flag and the new paths share the low range's last nanoamperes.
+     - Moderate
+     - Open. Note 9.2 spends 1.1 nA of that margin at ff_hot.
+     - ``iq_lo_all`` at every corner.
    * - R19b
      - Lesser findings of the third review: a pending row that named a tool
        fault, a check named for the tail although it senses ``ib``, a

@@ -218,6 +218,7 @@ vwire m1 [expr {$strip14 + 0.6}] $y_mirror_tap [expr {$y_mirror + 1.595}]
 # reach Metal3 tracks under the row.
 #   H  tail, hs        L  tail, vss       D  ib diode        B1 B2  bal, bsink
 #   Q1 to Q4  qd, stacked to vss          R  rsense          C  ctail
+#   N  bn, the boost inverter's sink
 
 set x_units 12.0
 set pitch   11.6
@@ -229,15 +230,16 @@ set rows {
     15.8 {H H H L D L H H}  {tail 1.0 hs 2.0}
     18.8 {H H H H L H H H}  {tail 1.0 hs 2.0}
     22.8 {B1 B2 Q1 Q2 Q3 Q4 H H}  {tail 1.0 bal 1.7 hs 2.4 qd 3.1}
-    25.8 {R C C}            {rsense 1.0 ctail 1.7}
+    25.8 {R C C N}          {rsense 1.0 ctail 1.7 bn 1.0}
 }
 # drain and source of each kind; vss goes down to the tie on Metal1
 array set terminal {
     H {tail hs}  L {tail vss}  D {ib vss}  B1 {bal bsink}  B2 {bsink vss}
     Q1 {qd qb1}  Q2 {qb1 qb2}  Q3 {qb2 qb3}  Q4 {qb3 vss}  R {rsense vss}  C {ctail vss}
+    N {bn vss}
 }
 # where each track ends: Metal4 trunk or riser
-array set riser [list tail $tail_x hs $hs_x bal $bal_x qd 45.0 rsense 49.0 ctail 47.5]
+array set riser [list tail $tail_x hs $hs_x bal $bal_x qd 45.0 rsense 49.0 ctail 47.5 bn 54.0]
 
 set track_ys [dict create]
 foreach {y units depths} $rows {
@@ -309,15 +311,16 @@ set y_switch_rail 27.15
 set y_activ       27.8
 set gap           1.2
 set switch_gap    0.6
-set switch_levels {28.9 29.5 30.1 30.7 31.3 31.9 32.5 33.1 33.7 34.3 34.9}
+set switch_levels {28.9 29.45 30.0 30.55 31.1 31.65 32.2 32.75 33.3 33.85 34.4 34.95}
 set switch_stubs  {}                 ;# Metal2 from (x, y) to the net's track
 set switch_risers {}                 ;# Metal4 from (x, y) to the net's track
 set switch_reach  [dict create]
-set internal      {rst bst}          ;# series nodes, joined on Metal1
+set internal      {}                 ;# series nodes, joined on Metal1
 
-# gate via beside a rising source
-proc far_gate {x pad_top} {
-    set x_via [expr {$x + 0.76}]
+# gate via beside a rising source; a narrow device's source strip sits
+# further out, and so does its via
+proc far_gate {x pad_top {out 0}} {
+    set x_via [expr {$x + 0.76 + 2 * $out}]
     rect m1 [expr {$x - 0.13}] [expr {$pad_top - 0.16}] [expr {$x + 0.13}] [expr {$pad_top + 0.5}]
     rect m1 [expr {$x - 0.13}] [expr {$pad_top + 0.21}] [expr {$x_via + 0.145}] [expr {$pad_top + 0.5}]
     via $x_via [expr {$pad_top + 0.355}] 1 2
@@ -357,6 +360,8 @@ set small {
     masb2 nmos unit hb       qd       hbs
     masb1 nmos unit hb       qd       hbs
     masb0 nmos unit hb       qd       hbs
+    mkhb  nmos unit hb       burst_b  tail
+    mkhbs nmos unit hbs      burst_b  tail
     mas3  nmos unit hs       qd       ha
     mas2  nmos unit hs       qd       ha
     mas1  nmos unit hs       qd       ha
@@ -367,14 +372,22 @@ set small {
     mad   nmos unit ad       ad       rail
     msr   nmos unit ha       range_on rail
     msrh  nmos unit ha       burst_on rail
+    mkha1 nmos unit ha       burst_b  hm
+    mkha2 nmos unit hm       range_b  tail
+    mkha3 nmos inv  hm       burst_on tail
     msb   nmos unit hs       boost    rail
-    mi1n  nmos inv  range_b  range_hi join
+    mi1n  nmos inv  range_b  range_hi rst
     mi1s  nmos inv  rst      range_hi rail
+    mkr   nmos inv  rst      range_b  rail
     mi2n  nmos inv  range_on range_b  rail
-    mbr1n nmos inv  burst_b  burst    join
+    mbr1n nmos inv  burst_b  burst    bst
     mbr1s nmos inv  bst      burst    rail
+    mkb   nmos inv  bst      burst_b  rail
     mbr2n nmos inv  burst_on burst_b  rail
-    mbn   nmos inv  boost    bal      rail
+    mbn   nmos inv  boost    bal      bn
+    mkqs1 nmos inv  qs       burst_b  qsm
+    mkqs2 nmos inv  qsm      range_b  rail
+    mkqs3 nmos inv  qsm      burst_on rail
     mi2p  pmos invp range_on range_b  rail
     mbr2p pmos invp burst_on burst_b  rail
     mqsh  pmos invp qs       range_b  rail
@@ -427,7 +440,11 @@ foreach {name type kind drain gate source} $small {
                         [expr {$source_x + 0.15}] [expr {$y_activ + 0.17}]
             }
             lappend switch_stubs [list $source $source_x [dict get $pins drain_y]]
-            set gate_pin [far_gate $x $pad_top]
+            if {$l >= 1} {
+                set gate_pin [wide_gate $x $pad_top]
+            } else {
+                set gate_pin [far_gate $x $pad_top $out]
+            }
         }
     }
     lassign $gate_pin x_gate y_gate
@@ -686,7 +703,7 @@ foreach item [concat $switch_stubs $switch_risers] {
     lassign $item net x
     dict lappend switch_reach $net $x
 }
-foreach {net x} [list hs $hs_x tail $tail_x gate $gate_x bal $bal_x qd $riser(qd)] {
+foreach {net x} [list hs $hs_x tail $tail_x gate $gate_x bal $bal_x qd $riser(qd) bn $riser(bn)] {
     dict lappend switch_reach $net $x
 }
 set spans {}
@@ -714,7 +731,7 @@ foreach item $switch_risers {
     vwire m4 $x [dict get $switch_tracks $net] $y
     via $x [dict get $switch_tracks $net] 3 4
 }
-foreach net {hs tail gate bal qd} {
+foreach net {hs tail gate bal qd bn} {
     via [lindex [dict get $switch_reach $net] end] [dict get $switch_tracks $net] 3 4
 }
 
@@ -770,7 +787,7 @@ vwire m4 $tail_x $y_quad1 [dict get $switch_tracks tail]
 vwire m4 $hs_x   [tcl::mathfunc::min {*}[dict get $track_ys hs]] [dict get $switch_tracks hs]
 vwire m4 $gate_x [expr {$y_mirror + 0.605}] [dict get $output_tracks gate]
 vwire m4 $bal_x  [expr {$y_mirror - 0.795}] [dict get $switch_tracks bal]
-foreach net {qd rsense ctail} tracks [list $switch_tracks $output_tracks $output_tracks] {
+foreach net {qd rsense ctail bn} tracks [list $switch_tracks $output_tracks $output_tracks $switch_tracks] {
     vwire m4 $riser($net) [dict get $track_ys $net] [dict get $tracks $net]
 }
 

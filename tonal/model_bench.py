@@ -98,7 +98,7 @@ def read_nodes(path):
     for values in rows:
         nodes = {}
         for name, value in zip(header, values):
-            if "#" in name or name == "v-sweep":
+            if "#" in name or name in ("v-sweep", "time"):
                 continue
             if name.startswith("v(") and name.endswith(")"):
                 name = name[2:-1]
@@ -158,11 +158,21 @@ def closed_start(folder, header, netlist, supply, sel, load, burst=0,
                  sweep=False, guess=None):
     """Closed-loop node voltages at the point, and over the line sweep if
     asked for. A guess from another point becomes the nodesets."""
-    run_deck("model_start.sp" if sweep else "model_point.sp", folder, header,
-             netlist, {"vsupply": supply, "sel": sel, "burst": burst,
-                       "iload": load}, guess)
-    (_, point), = read_nodes(folder / "model_nodes.txt")
-    return point, read_nodes(folder / "model_sweep.txt") if sweep else []
+    params = {"vsupply": supply, "sel": sel, "burst": burst, "iload": load}
+    if sweep:
+        run_deck("model_start.sp", folder, header, netlist, params, guess)
+        (_, point), = read_nodes(folder / "model_nodes.txt")
+        return point, read_nodes(folder / "model_sweep.txt")
+    try:
+        run_deck("model_point.sp", folder, header, netlist, params, guess)
+        (_, point), = read_nodes(folder / "model_nodes.txt")
+    except BenchError:
+        # At ss_cold the DC point and its fallback can both fail (design
+        # note 9.5); the state after a power-up then serves as the start.
+        power = folder.with_name(folder.name + "_power")
+        run_deck("model_power.sp", power, header, netlist, params)
+        _, point = read_nodes(power / "model_nodes.txt")[-1]
+    return point, []
 
 
 def open_loop(folder, header, netlist, supply, sel, load, guess, burst=0):
@@ -251,9 +261,22 @@ def divider_block(folder, header, netlist):
     return point["v(fb)"] / point["v(vout)"], noise
 
 
-def transistor_line(folder, header, netlist):
-    """Signed output change of the line bench, 1.08 to 1.32 V."""
-    run_deck("line.sp", folder, header, netlist)
+def fixture_nodes(nodes):
+    """Closed-loop node voltages renamed for a deck that places the
+    regulator as xdut in the bench fixture."""
+    inside = ("ib", "fb")
+    return {(f"xdut.{name}" if "." in name or name in inside else name): value
+            for name, value in nodes.items()}
+
+
+def transistor_line(folder, header, netlist, start):
+    """Signed output change of the line bench, 1.08 to 1.32 V.
+
+    The sweep's first point is the closed-loop start at 1.08 V and 100 nA,
+    passed as nodesets, because at ss_cold its DC point fails and the
+    fallback from a supply step stopped in some mismatch samples.
+    """
+    run_deck("line.sp", folder, header, netlist, nodes=fixture_nodes(start))
     table = measure.read_table(folder / "line.txt",
                                ["v-sweep", "v(vout)", "v(xdut.xcore.release)",
                                 "v(vdd)"])
@@ -341,7 +364,8 @@ def main():
                                f" {LINE_SPAN[0]:g} to {LINE_SPAN[1]:g} V")
         line_model = model.line_change([p.supply for p in sweep],
                                        [p.line_sensitivity() for p in sweep])
-        line_transistors = transistor_line(folder / "line", header, netlist)
+        line_transistors = transistor_line(folder / "line", header, netlist,
+                                           sweep_starts[0][1])
 
         # output noise, both ranges
         noise = {}

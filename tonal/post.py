@@ -34,12 +34,11 @@ SUPPLY_GOOD = 1.08 - 1e-3
 WINDOW = 0.030
 CC_OVER_CL = 10.0 / 50.0
 DIP_START = 1.0e-3
-STEP_EDGES = (0.70e-3, 1.20e-3)
-STEP_END = 1.70e-3
+STEP_EDGES = (0.70e-3, 1.30e-3)
+STEP_END = 1.90e-3
 
-# accuracy windows: low range 40 and 100 nA, high range 0.5 and 5 uA
-ACCURACY_WINDOWS = ((0.90e-3, 1.00e-3), (1.20e-3, 1.30e-3),
-                    (1.50e-3, 1.60e-3), (1.80e-3, 1.90e-3))
+# accuracy windows in each range's record: light load, then heavy load
+ACCURACY_WINDOWS = ((0.90e-3, 1.00e-3), (1.20e-3, 1.30e-3))
 
 # burst sequence: burst rises, four load edges, burst falls, record ends
 BURST_ENTER = 0.10e-3
@@ -106,19 +105,25 @@ def step_response(path, edges, t_end):
     return worst_dev, worst_settle
 
 
-def records(folder, pattern):
+def records(folder, pattern, count):
+    """The tables that match pattern, exactly as many as the deck writes.
+
+    A case whose analysis stopped writes no table, so a short count fails
+    instead of leaving that case out of the figure.
+    """
     paths = sorted(folder.glob(pattern))
-    if not paths:
-        raise MeasureError(f"no table matches {pattern} in {folder}")
+    if len(paths) != count:
+        raise MeasureError(f"{len(paths)} tables match {pattern} in {folder},"
+                           f" the deck writes {count}")
     return paths
 
 
-def ac_records(folder, bench, columns):
+def ac_records(folder, bench, columns, count):
     """Each operating point of an AC bench with its response table.
 
     The deck writes BENCH_op_CASE.txt and BENCH_CASE.txt for every case.
     """
-    for op_path in records(folder, f"{bench}_op_*.txt"):
+    for op_path in records(folder, f"{bench}_op_*.txt", count):
         point = measure.read_point(op_path, columns)
         response = op_path.with_name(op_path.name.replace(f"{bench}_op_",
                                                           f"{bench}_"))
@@ -140,8 +145,10 @@ def regulate(folder):
 
 def accuracy(folder):
     """Output extremes over the settled windows at both ranges' load ends."""
-    t, vout, released = transient(folder / "accuracy.txt")
-    levels = [settled(t, vout, released, *w) for w in ACCURACY_WINDOWS]
+    levels = []
+    for name in ("accuracy_lo.txt", "accuracy_hi.txt"):
+        t, vout, released = transient(folder / name)
+        levels += [settled(t, vout, released, *w) for w in ACCURACY_WINDOWS]
     emit("vout_min", min(levels))
     emit("vout_max", max(levels))
 
@@ -154,20 +161,20 @@ def line(folder):
 
 def load_lo(folder):
     results = [step_response(path, [0.2e-3, 1.0e-3], 1.8e-3)
-               for path in records(folder, "load_lo_c*.txt")]
+               for path in records(folder, "load_lo_c*.txt", 2)]
     emit("dev_mv", 1e3 * max(r[0] for r in results))
     emit("settle_us", 1e6 * max(r[1] for r in results))
 
 
 def load_hi(folder):
     results = [step_response(path, [0.1e-3, 0.5e-3], 0.9e-3)
-               for path in records(folder, "load_hi_c*.txt")]
+               for path in records(folder, "load_hi_c*.txt", 2)]
     emit("dev_mv", 1e3 * max(r[0] for r in results))
 
 
 def range_change(folder):
     results = [step_response(path, [0.2e-3, 0.8e-3], 1.4e-3)
-               for path in records(folder, "range_*.txt")]
+               for path in records(folder, "range_*.txt", 3)]
     emit("dev_mv", 1e3 * max(r[0] for r in results))
 
 
@@ -206,7 +213,7 @@ def burst(folder):
     """Movement entering and leaving burst, and the worst deviation and
     settling over the load edges, of every record."""
     enter, leave, deviations, settling = [], [], [], []
-    for path in records(folder, "burst_*.txt"):
+    for path in records(folder, "burst_*.txt", 2):
         t, vout, released = transient(path)
         level = settled(t, vout, released, BURST_ENTER - BEFORE, BURST_ENTER)
         enter.append(measure.deviation(t, vout, level, BURST_ENTER,
@@ -234,7 +241,7 @@ def burst(folder):
 
 def burst_dc(folder):
     lowest, highest, line_change = np.inf, -np.inf, None
-    for path in records(folder, "burst_dc_*.txt"):
+    for path in records(folder, "burst_dc_*.txt", 2):
         table = measure.read_table(path, [VOUT, RELEASE, VDD])
         measure.require_alive(table[VOUT], table[RELEASE] / table[VDD])
         lowest = min(lowest, table[VOUT].min())
@@ -251,7 +258,7 @@ def burst_dc(folder):
 def startup(folder):
     """Locked time from the 10 us ramps, own figures from every ramp."""
     fast, peaks, after_supply = [], [], []
-    for path in records(folder, "startup_*.txt"):
+    for path in records(folder, "startup_*.txt", 14):
         t, vout, vdd, released = supply_transient(path)
         if "_10u_" in path.name:
             fast.append(measure.time_to_regulation(t, vout))
@@ -270,7 +277,7 @@ def startup(folder):
 def brownout(folder):
     """Peak and recovery after each dip, timed from the returning supply."""
     peaks, returns = [], []
-    for path in records(folder, "brownout_*.txt"):
+    for path in records(folder, "brownout_*.txt", 4):
         t, vout, vdd, released = supply_transient(path)
         settled(t, vout, released, DIP_START - BEFORE, DIP_START)
         supply_back = measure.first_crossing(t, vdd, SUPPLY_GOOD,
@@ -284,21 +291,40 @@ def brownout(folder):
 
 
 def line_step(folder):
-    """Output extremes from the rising edge on, and settling after each edge."""
+    """Output extremes from the rising edge on, and settling after each edge.
+
+    The extremes are printed before settling is judged. An edge after which
+    the output is still outside the band or still moving when the next edge
+    comes gets its whole window, 600 us, as a settling time, so an unsettled
+    case reads as a failing number instead of voiding the run.
+    """
     lowest, highest, worst_settle = np.inf, -np.inf, 0.0
     rise, fall = STEP_EDGES
-    for path in records(folder, "line_step_*.txt"):
-        t, vout, vdd, released = supply_transient(path)
+    cases = [supply_transient(path)
+             for path in records(folder, "line_step_*.txt", 4)]
+    for t, vout, vdd, released in cases:
         settled(t, vout, released, rise - BEFORE, rise)
         highest = max(highest, measure.peak(t, vout, rise, STEP_END))
         lowest = min(lowest, -measure.peak(t, -vout, rise, STEP_END))
-        for edge, stop in ((rise, fall), (fall, STEP_END)):
-            worst_settle = max(worst_settle, measure.settling_time(
-                t, vout, edge, SETTLE_BAND, t_stop=stop))
-        settled(t, vout, released, STEP_END - BEFORE, STEP_END)
     emit("vout_min", lowest)
     emit("vout_max", highest)
+
+    for t, vout, vdd, released in cases:
+        for edge, stop in ((rise, fall), (fall, STEP_END)):
+            worst_settle = max(worst_settle,
+                               edge_settling(t, vout, released, edge, stop))
     emit("settle_us", 1e6 * worst_settle)
+
+
+def edge_settling(t, vout, released, edge, stop):
+    """Settling after one supply edge, or the whole window if unsettled."""
+    try:
+        settled(t, vout, released, stop - BEFORE, stop)
+        return measure.settling_time(t, vout, edge, SETTLE_BAND, t_stop=stop)
+    except MeasureError as exc:
+        print(f"line_step: not settled {1e6 * (stop - edge):.0f} us after"
+              f" the edge at {1e3 * edge:.2f} ms ({exc})", file=sys.stderr)
+        return stop - edge
 
 
 def loop(folder):
@@ -306,7 +332,7 @@ def loop(folder):
     margins = {}
     columns = [VOUT, "v(xcore.release)", VDD, "v(iset)", "v(range_hi)",
                "v(burst)"]
-    for point, gain_path in ac_records(folder, "loop", columns):
+    for point, gain_path in ac_records(folder, "loop", columns, 21):
         measure.require_alive(point[VOUT],
                               point["v(xcore.release)"] / point[VDD])
         gain = measure.read_table(gain_path, ["frequency", "lg_re", "lg_im"])
@@ -345,7 +371,7 @@ def loop(folder):
 
 def psrr(folder):
     worst = np.inf
-    for point, gain_path in ac_records(folder, "psrr", [VOUT, RELEASE, VDD]):
+    for point, gain_path in ac_records(folder, "psrr", [VOUT, RELEASE, VDD], 2):
         measure.require_alive(point[VOUT], point[RELEASE] / point[VDD])
         gain = measure.read_table(gain_path, ["frequency", "h_re", "h_im"])
         gain_db = 20 * np.log10(np.hypot(gain["h_re"], gain["h_im"]))

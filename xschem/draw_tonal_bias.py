@@ -61,9 +61,13 @@ for k, (tag, top) in enumerate([('D', 'mirror_gate'), ('A', 'scm_gate'), ('B', '
     xx = 200 * k
     mid = 'sink_%s' % tag.lower()
     mos('nmos', 'MN%sT' % tag, xx, y1, '0.2u', '3u', top, 'mirror_gate', mid, 'vss')
-    mos('nmos', 'MN%sB' % tag, xx, y1 + 160, '0.2u', '80u', mid, 'mirror_gate', 'vss', 'vss')
-T('L=80u keeps the diode above 4 kT/q at ff 70 C', -60, y1 + 240)
-T('3u top device shields the 80u one from its drain', -60, y1 + 260)
+    nodes = [mid] + ['%s_%d' % (mid, k) for k in (1, 2, 3)] + ['vss']
+    for k in range(4):
+        mos('nmos', 'MN%sB%d' % (tag, k + 1), xx, y1 + 160 * (k + 1), '0.2u', '20u',
+            nodes[k], 'mirror_gate', nodes[k + 1], 'vss')
+T('4 x 20u in series keeps the diode above 4 kT/q at ff 70 C', -60, y1 + 800)
+T('no single 80u unit: its channel charge lifts sink_x past vdd at power-up', -60, y1 + 820)
+T('3u top device shields the series units from its drain', -60, y1 + 840)
 
 # start-up
 x3 = 1000

@@ -119,107 +119,216 @@ N 20 330 20 350 {lab=sink_d}
 C {lab_pin.sym} 20 350 0 1 {name=l118 sig_type=std_logic lab=sink_d}
 N 20 300 50 300 {lab=vss}
 C {lab_pin.sym} 50 300 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MNDB l=80u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MNDB1 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 460 -50 460 {lab=mirror_gate}
 C {lab_pin.sym} -50 460 0 0 {name=l123 sig_type=std_logic lab=mirror_gate}
 N 20 430 20 410 {lab=sink_d}
 C {lab_pin.sym} 20 410 0 1 {name=l125 sig_type=std_logic lab=sink_d}
-N 20 490 20 510 {lab=vss}
-C {lab_pin.sym} 20 510 0 1 {name=l127 sig_type=std_logic lab=vss}
+N 20 490 20 510 {lab=sink_d_1}
+C {lab_pin.sym} 20 510 0 1 {name=l127 sig_type=std_logic lab=sink_d_1}
 N 20 460 50 460 {lab=vss}
 C {lab_pin.sym} 50 460 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MNDB2 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 620 -50 620 {lab=mirror_gate}
+C {lab_pin.sym} -50 620 0 0 {name=l132 sig_type=std_logic lab=mirror_gate}
+N 20 590 20 570 {lab=sink_d_1}
+C {lab_pin.sym} 20 570 0 1 {name=l134 sig_type=std_logic lab=sink_d_1}
+N 20 650 20 670 {lab=sink_d_2}
+C {lab_pin.sym} 20 670 0 1 {name=l136 sig_type=std_logic lab=sink_d_2}
+N 20 620 50 620 {lab=vss}
+C {lab_pin.sym} 50 620 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNDB3 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 780 -50 780 {lab=mirror_gate}
+C {lab_pin.sym} -50 780 0 0 {name=l141 sig_type=std_logic lab=mirror_gate}
+N 20 750 20 730 {lab=sink_d_2}
+C {lab_pin.sym} 20 730 0 1 {name=l143 sig_type=std_logic lab=sink_d_2}
+N 20 810 20 830 {lab=sink_d_3}
+C {lab_pin.sym} 20 830 0 1 {name=l145 sig_type=std_logic lab=sink_d_3}
+N 20 780 50 780 {lab=vss}
+C {lab_pin.sym} 50 780 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 940 0 0 {name=MNDB4 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 940 -50 940 {lab=mirror_gate}
+C {lab_pin.sym} -50 940 0 0 {name=l150 sig_type=std_logic lab=mirror_gate}
+N 20 910 20 890 {lab=sink_d_3}
+C {lab_pin.sym} 20 890 0 1 {name=l152 sig_type=std_logic lab=sink_d_3}
+N 20 970 20 990 {lab=vss}
+C {lab_pin.sym} 20 990 0 1 {name=l154 sig_type=std_logic lab=vss}
+N 20 940 50 940 {lab=vss}
+C {lab_pin.sym} 50 940 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNAT l=3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 300 150 300 {lab=mirror_gate}
-C {lab_pin.sym} 150 300 0 0 {name=l132 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 150 300 0 0 {name=l159 sig_type=std_logic lab=mirror_gate}
 N 220 270 220 250 {lab=scm_gate}
-C {lab_pin.sym} 220 250 0 1 {name=l134 sig_type=std_logic lab=scm_gate}
+C {lab_pin.sym} 220 250 0 1 {name=l161 sig_type=std_logic lab=scm_gate}
 N 220 330 220 350 {lab=sink_a}
-C {lab_pin.sym} 220 350 0 1 {name=l136 sig_type=std_logic lab=sink_a}
+C {lab_pin.sym} 220 350 0 1 {name=l163 sig_type=std_logic lab=sink_a}
 N 220 300 250 300 {lab=vss}
-C {lab_pin.sym} 250 300 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 460 0 0 {name=MNAB l=80u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 250 300 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 460 0 0 {name=MNAB1 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 180 460 150 460 {lab=mirror_gate}
-C {lab_pin.sym} 150 460 0 0 {name=l141 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 150 460 0 0 {name=l168 sig_type=std_logic lab=mirror_gate}
 N 220 430 220 410 {lab=sink_a}
-C {lab_pin.sym} 220 410 0 1 {name=l143 sig_type=std_logic lab=sink_a}
-N 220 490 220 510 {lab=vss}
-C {lab_pin.sym} 220 510 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 410 0 1 {name=l170 sig_type=std_logic lab=sink_a}
+N 220 490 220 510 {lab=sink_a_1}
+C {lab_pin.sym} 220 510 0 1 {name=l172 sig_type=std_logic lab=sink_a_1}
 N 220 460 250 460 {lab=vss}
-C {lab_pin.sym} 250 460 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 460 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=MNAB2 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 180 620 150 620 {lab=mirror_gate}
+C {lab_pin.sym} 150 620 0 0 {name=l177 sig_type=std_logic lab=mirror_gate}
+N 220 590 220 570 {lab=sink_a_1}
+C {lab_pin.sym} 220 570 0 1 {name=l179 sig_type=std_logic lab=sink_a_1}
+N 220 650 220 670 {lab=sink_a_2}
+C {lab_pin.sym} 220 670 0 1 {name=l181 sig_type=std_logic lab=sink_a_2}
+N 220 620 250 620 {lab=vss}
+C {lab_pin.sym} 250 620 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=MNAB3 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 180 780 150 780 {lab=mirror_gate}
+C {lab_pin.sym} 150 780 0 0 {name=l186 sig_type=std_logic lab=mirror_gate}
+N 220 750 220 730 {lab=sink_a_2}
+C {lab_pin.sym} 220 730 0 1 {name=l188 sig_type=std_logic lab=sink_a_2}
+N 220 810 220 830 {lab=sink_a_3}
+C {lab_pin.sym} 220 830 0 1 {name=l190 sig_type=std_logic lab=sink_a_3}
+N 220 780 250 780 {lab=vss}
+C {lab_pin.sym} 250 780 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 940 0 0 {name=MNAB4 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 180 940 150 940 {lab=mirror_gate}
+C {lab_pin.sym} 150 940 0 0 {name=l195 sig_type=std_logic lab=mirror_gate}
+N 220 910 220 890 {lab=sink_a_3}
+C {lab_pin.sym} 220 890 0 1 {name=l197 sig_type=std_logic lab=sink_a_3}
+N 220 970 220 990 {lab=vss}
+C {lab_pin.sym} 220 990 0 1 {name=l199 sig_type=std_logic lab=vss}
+N 220 940 250 940 {lab=vss}
+C {lab_pin.sym} 250 940 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNBT l=3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 300 350 300 {lab=mirror_gate}
-C {lab_pin.sym} 350 300 0 0 {name=l150 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 350 300 0 0 {name=l204 sig_type=std_logic lab=mirror_gate}
 N 420 270 420 250 {lab=pair_gate}
-C {lab_pin.sym} 420 250 0 1 {name=l152 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 420 250 0 1 {name=l206 sig_type=std_logic lab=pair_gate}
 N 420 330 420 350 {lab=sink_b}
-C {lab_pin.sym} 420 350 0 1 {name=l154 sig_type=std_logic lab=sink_b}
+C {lab_pin.sym} 420 350 0 1 {name=l208 sig_type=std_logic lab=sink_b}
 N 420 300 450 300 {lab=vss}
-C {lab_pin.sym} 450 300 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=MNBB l=80u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 450 300 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=MNBB1 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 460 350 460 {lab=mirror_gate}
-C {lab_pin.sym} 350 460 0 0 {name=l159 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 350 460 0 0 {name=l213 sig_type=std_logic lab=mirror_gate}
 N 420 430 420 410 {lab=sink_b}
-C {lab_pin.sym} 420 410 0 1 {name=l161 sig_type=std_logic lab=sink_b}
-N 420 490 420 510 {lab=vss}
-C {lab_pin.sym} 420 510 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 410 0 1 {name=l215 sig_type=std_logic lab=sink_b}
+N 420 490 420 510 {lab=sink_b_1}
+C {lab_pin.sym} 420 510 0 1 {name=l217 sig_type=std_logic lab=sink_b_1}
 N 420 460 450 460 {lab=vss}
-C {lab_pin.sym} 450 460 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 460 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MNBB2 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 380 620 350 620 {lab=mirror_gate}
+C {lab_pin.sym} 350 620 0 0 {name=l222 sig_type=std_logic lab=mirror_gate}
+N 420 590 420 570 {lab=sink_b_1}
+C {lab_pin.sym} 420 570 0 1 {name=l224 sig_type=std_logic lab=sink_b_1}
+N 420 650 420 670 {lab=sink_b_2}
+C {lab_pin.sym} 420 670 0 1 {name=l226 sig_type=std_logic lab=sink_b_2}
+N 420 620 450 620 {lab=vss}
+C {lab_pin.sym} 450 620 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=MNBB3 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 380 780 350 780 {lab=mirror_gate}
+C {lab_pin.sym} 350 780 0 0 {name=l231 sig_type=std_logic lab=mirror_gate}
+N 420 750 420 730 {lab=sink_b_2}
+C {lab_pin.sym} 420 730 0 1 {name=l233 sig_type=std_logic lab=sink_b_2}
+N 420 810 420 830 {lab=sink_b_3}
+C {lab_pin.sym} 420 830 0 1 {name=l235 sig_type=std_logic lab=sink_b_3}
+N 420 780 450 780 {lab=vss}
+C {lab_pin.sym} 450 780 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 940 0 0 {name=MNBB4 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 380 940 350 940 {lab=mirror_gate}
+C {lab_pin.sym} 350 940 0 0 {name=l240 sig_type=std_logic lab=mirror_gate}
+N 420 910 420 890 {lab=sink_b_3}
+C {lab_pin.sym} 420 890 0 1 {name=l242 sig_type=std_logic lab=sink_b_3}
+N 420 970 420 990 {lab=vss}
+C {lab_pin.sym} 420 990 0 1 {name=l244 sig_type=std_logic lab=vss}
+N 420 940 450 940 {lab=vss}
+C {lab_pin.sym} 450 940 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNCT l=3u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 300 550 300 {lab=mirror_gate}
-C {lab_pin.sym} 550 300 0 0 {name=l168 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 550 300 0 0 {name=l249 sig_type=std_logic lab=mirror_gate}
 N 620 270 620 250 {lab=pair_gate}
-C {lab_pin.sym} 620 250 0 1 {name=l170 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 620 250 0 1 {name=l251 sig_type=std_logic lab=pair_gate}
 N 620 330 620 350 {lab=sink_c}
-C {lab_pin.sym} 620 350 0 1 {name=l172 sig_type=std_logic lab=sink_c}
+C {lab_pin.sym} 620 350 0 1 {name=l253 sig_type=std_logic lab=sink_c}
 N 620 300 650 300 {lab=vss}
-C {lab_pin.sym} 650 300 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MNCB l=80u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 650 300 0 1 {name=l255 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MNCB1 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 460 550 460 {lab=mirror_gate}
-C {lab_pin.sym} 550 460 0 0 {name=l177 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 550 460 0 0 {name=l258 sig_type=std_logic lab=mirror_gate}
 N 620 430 620 410 {lab=sink_c}
-C {lab_pin.sym} 620 410 0 1 {name=l179 sig_type=std_logic lab=sink_c}
-N 620 490 620 510 {lab=vss}
-C {lab_pin.sym} 620 510 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 410 0 1 {name=l260 sig_type=std_logic lab=sink_c}
+N 620 490 620 510 {lab=sink_c_1}
+C {lab_pin.sym} 620 510 0 1 {name=l262 sig_type=std_logic lab=sink_c_1}
 N 620 460 650 460 {lab=vss}
-C {lab_pin.sym} 650 460 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {L=80u keeps the diode above 4 kT/q at ff 70 C} -60 540 0 0 0.2 0.2 {}
-T {3u top device shields the 80u one from its drain} -60 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 650 460 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MNCB2 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 620 550 620 {lab=mirror_gate}
+C {lab_pin.sym} 550 620 0 0 {name=l267 sig_type=std_logic lab=mirror_gate}
+N 620 590 620 570 {lab=sink_c_1}
+C {lab_pin.sym} 620 570 0 1 {name=l269 sig_type=std_logic lab=sink_c_1}
+N 620 650 620 670 {lab=sink_c_2}
+C {lab_pin.sym} 620 670 0 1 {name=l271 sig_type=std_logic lab=sink_c_2}
+N 620 620 650 620 {lab=vss}
+C {lab_pin.sym} 650 620 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=MNCB3 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 780 550 780 {lab=mirror_gate}
+C {lab_pin.sym} 550 780 0 0 {name=l276 sig_type=std_logic lab=mirror_gate}
+N 620 750 620 730 {lab=sink_c_2}
+C {lab_pin.sym} 620 730 0 1 {name=l278 sig_type=std_logic lab=sink_c_2}
+N 620 810 620 830 {lab=sink_c_3}
+C {lab_pin.sym} 620 830 0 1 {name=l280 sig_type=std_logic lab=sink_c_3}
+N 620 780 650 780 {lab=vss}
+C {lab_pin.sym} 650 780 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 940 0 0 {name=MNCB4 l=20u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 940 550 940 {lab=mirror_gate}
+C {lab_pin.sym} 550 940 0 0 {name=l285 sig_type=std_logic lab=mirror_gate}
+N 620 910 620 890 {lab=sink_c_3}
+C {lab_pin.sym} 620 890 0 1 {name=l287 sig_type=std_logic lab=sink_c_3}
+N 620 970 620 990 {lab=vss}
+C {lab_pin.sym} 620 990 0 1 {name=l289 sig_type=std_logic lab=vss}
+N 620 940 650 940 {lab=vss}
+C {lab_pin.sym} 650 940 0 1 {name=l291 sig_type=std_logic lab=vss}
+T {4 x 20u in series keeps the diode above 4 kT/q at ff 70 C} -60 1100 0 0 0.2 0.2 {}
+T {no single 80u unit: its channel charge lifts sink_x past vdd at power-up} -60 1120 0 0 0.2 0.2 {}
+T {3u top device shields the series units from its drain} -60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MS2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 200 950 200 {lab=pair_gate}
-C {lab_pin.sym} 950 200 0 0 {name=l188 sig_type=std_logic lab=pair_gate}
+C {lab_pin.sym} 950 200 0 0 {name=l297 sig_type=std_logic lab=pair_gate}
 N 1020 170 1020 150 {lab=vdd}
-C {lab_pin.sym} 1020 150 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 150 0 1 {name=l299 sig_type=std_logic lab=vdd}
 N 1020 230 1020 250 {lab=sense}
-C {lab_pin.sym} 1020 250 0 1 {name=l192 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1020 250 0 1 {name=l301 sig_type=std_logic lab=sense}
 N 1020 200 1050 200 {lab=vdd}
-C {lab_pin.sym} 1050 200 0 1 {name=l194 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1050 200 0 1 {name=l303 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=MS3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 980 360 950 360 {lab=vss}
-C {lab_pin.sym} 950 360 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 360 0 0 {name=l306 sig_type=std_logic lab=vss}
 N 1020 330 1020 310 {lab=sense}
-C {lab_pin.sym} 1020 310 0 1 {name=l199 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1020 310 0 1 {name=l308 sig_type=std_logic lab=sense}
 N 1020 390 1020 410 {lab=vss}
-C {lab_pin.sym} 1020 410 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 410 0 1 {name=l310 sig_type=std_logic lab=vss}
 N 1020 360 1050 360 {lab=vss}
-C {lab_pin.sym} 1050 360 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1050 360 0 1 {name=l312 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=MS1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1230 200 1200 200 {lab=sense}
-C {lab_pin.sym} 1200 200 0 0 {name=l206 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1200 200 0 0 {name=l315 sig_type=std_logic lab=sense}
 N 1270 170 1270 150 {lab=vdd}
-C {lab_pin.sym} 1270 150 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1270 150 0 1 {name=l317 sig_type=std_logic lab=vdd}
 N 1270 230 1270 250 {lab=mirror_gate}
-C {lab_pin.sym} 1270 250 0 1 {name=l210 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 1270 250 0 1 {name=l319 sig_type=std_logic lab=mirror_gate}
 N 1270 200 1300 200 {lab=vdd}
-C {lab_pin.sym} 1300 200 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 200 0 1 {name=l321 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 420 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1230 420 1200 420 {lab=sense}
-C {lab_pin.sym} 1200 420 0 0 {name=l215 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1200 420 0 0 {name=l324 sig_type=std_logic lab=sense}
 N 1270 390 1270 370 {lab=vss}
-C {lab_pin.sym} 1270 370 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 370 0 1 {name=l326 sig_type=std_logic lab=vss}
 N 1270 450 1270 470 {lab=vss}
-C {lab_pin.sym} 1270 470 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 470 0 1 {name=l328 sig_type=std_logic lab=vss}
 N 1270 420 1300 420 {lab=vss}
-C {lab_pin.sym} 1300 420 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 420 0 1 {name=l330 sig_type=std_logic lab=vss}
 T {MS3 L=10u, leakage pull-down only} 940 500 0 0 0.2 0.2 {}
 T {MS1 W=0.15u L=10u limits the kick} 940 520 0 0 0.2 0.2 {}
 T {MS4 in accumulation holds sense low during the ramp} 940 540 0 0 0.2 0.2 {}

@@ -84,7 +84,7 @@ T {two stacked units sink ~2 nA, the slewing threshold on bal} 740 130 0 0 0.2 0
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l45 lab=boost}
 C {lab_pin.sym} 980 -200 0 0 {name=l46 lab=bal}
-C {lab_pin.sym} 1020 -170 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1020 -170 0 1 {name=l47 lab=bn}
 C {lab_pin.sym} 1020 -200 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MBP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l49 lab=vdd}
@@ -230,3 +230,64 @@ C {lab_pin.sym} -20 -100 0 0 {name=l301 lab=range_hi}
 C {lab_pin.sym} 20 -70 0 1 {name=l302 lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l303 lab=vss}
 T {input stacked, leaks 0.09 nA at ff_hot against 0.29 nA for one device} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -100 0 0 {name=MKHB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -130 0 1 {name=l408 lab=hb}
+C {lab_pin.sym} 2180 -100 0 0 {name=l409 lab=burst_b}
+C {lab_pin.sym} 2220 -70 0 1 {name=l410 lab=tail}
+C {lab_pin.sym} 2220 -100 0 1 {name=l411 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MKHBS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l412 lab=hbs}
+C {lab_pin.sym} 2380 -100 0 0 {name=l413 lab=burst_b}
+C {lab_pin.sym} 2420 -70 0 1 {name=l414 lab=tail}
+C {lab_pin.sym} 2420 -100 0 1 {name=l415 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MKHA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 1 {name=l416 lab=ha}
+C {lab_pin.sym} 2180 200 0 0 {name=l417 lab=burst_b}
+C {lab_pin.sym} 2220 230 0 1 {name=l418 lab=hm}
+C {lab_pin.sym} 2220 200 0 1 {name=l419 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MKHA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 1 {name=l420 lab=hm}
+C {lab_pin.sym} 2180 300 0 0 {name=l421 lab=range_b}
+C {lab_pin.sym} 2220 330 0 1 {name=l422 lab=tail}
+C {lab_pin.sym} 2220 300 0 1 {name=l423 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MKHA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l424 lab=hm}
+C {lab_pin.sym} 2380 300 0 0 {name=l425 lab=burst_on}
+C {lab_pin.sym} 2420 330 0 1 {name=l426 lab=tail}
+C {lab_pin.sym} 2420 300 0 1 {name=l427 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=MKQS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 170 0 1 {name=l428 lab=qs}
+C {lab_pin.sym} 2680 200 0 0 {name=l429 lab=burst_b}
+C {lab_pin.sym} 2720 230 0 1 {name=l430 lab=qsm}
+C {lab_pin.sym} 2720 200 0 1 {name=l431 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MKQS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 270 0 1 {name=l432 lab=qsm}
+C {lab_pin.sym} 2680 300 0 0 {name=l433 lab=range_b}
+C {lab_pin.sym} 2720 330 0 1 {name=l434 lab=vss}
+C {lab_pin.sym} 2720 300 0 1 {name=l435 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MKQS3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 270 0 1 {name=l436 lab=qsm}
+C {lab_pin.sym} 2880 300 0 0 {name=l437 lab=burst_on}
+C {lab_pin.sym} 2920 330 0 1 {name=l438 lab=vss}
+C {lab_pin.sym} 2920 300 0 1 {name=l439 lab=vss}
+T {burst stack parked on tail outside burst: no charge step when burst rises} 2160 -30 0 0 0.2 0.2 {}
+T {high-range foot parked on tail in the low range; hm is tail or vss in every range} 2160 380 0 0 0.2 0.2 {}
+T {follower supply held at vss in the low range; qsm is vss or qs in every range} 2660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=MBNS l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 1 {name=l440 lab=bn}
+C {lab_pin.sym} 2180 600 0 0 {name=l441 lab=ib}
+C {lab_pin.sym} 2220 630 0 1 {name=l442 lab=vss}
+C {lab_pin.sym} 2220 600 0 1 {name=l443 lab=vss}
+T {boost inverter sinks one unit, so boost falls over about a microsecond} 2160 680 0 0 0.2 0.2 {}
+T {instead of within the solver step, and bal near its threshold draws 4 nA at most} 2160 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MKR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 1 {name=l460 lab=rst}
+C {lab_pin.sym} 2180 -400 0 0 {name=l461 lab=range_b}
+C {lab_pin.sym} 2220 -370 0 1 {name=l462 lab=vss}
+C {lab_pin.sym} 2220 -400 0 1 {name=l463 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MKB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 1 {name=l464 lab=bst}
+C {lab_pin.sym} 2380 -400 0 0 {name=l465 lab=burst_b}
+C {lab_pin.sym} 2420 -370 0 1 {name=l466 lab=vss}
+C {lab_pin.sym} 2420 -400 0 1 {name=l467 lab=vss}
+T {receiver feet held at vss while the input is low, so rst and bst never float} 2160 -330 0 0 0.2 0.2 {}
