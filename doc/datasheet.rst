@@ -157,12 +157,11 @@ benches in both ranges at every corner, with ``range_hi`` driven from the
 4. Electrical characteristics
 =============================
 
-The tables below describe the macro before the burst range, the range
-receivers and the square-root follower were added. The README's results
-section gives the figures of the sign-off run of that change, and the rows
-it left open are on ``signoff/pending``.
-
-Every figure below comes from the sign-off run of ``signoff/tonal.toml`` at commit 83e0759 (signoff 1.6c), which ended SIGNOFF PASS.
+Every figure below comes from the sign-off run of ``signoff/tonal.toml`` in
+``.ci/run`` in a fresh clone of commit c2757fe (signoff 1.6c), which ended
+SIGNOFF OPEN: every locked row is met, and the rows it missed stand on
+``signoff/pending`` (section 8). The burst range's own figures are given in
+the README's results section from the same run.
 "Extracted" means that ``tonal_core`` was simulated from its drawn layout
 with its wiring capacitance, and the bias, divider and output capacitor from
 their schematics; "schematic" means a block simulated from its schematic
@@ -171,7 +170,8 @@ simulations. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs
 passives), ff_hot (1.32 V, 70 C, bcs passives) and ff_wcs (1.32 V, 70 C, wcs
 passives). The accuracy rows add 30 mismatch samples at each of the three
 locked corners over 1.08 and 1.32 V and 0 and 70 C. Worst is over every
-corner unless the condition says typical.
+corner unless the condition says typical; for the 3-sigma rows the tt
+column gives the worst of the tt grid.
 
 The specification's limits and the figures against them are given in the
 following table.
@@ -190,16 +190,16 @@ following table.
    * - Output error
      - both ranges at minimum and maximum load
      - at most 30 mV
-     - 2.48 mV
-     - 3.99 mV
-     - ff_hot
+     - 3.67 mV
+     - 4.07 mV
+     - ss_cold
      - extracted
    * - Output, lowest
      - loads, supply and temperature, mean - 3 sigma of 30 samples
      - at least 0.570 V
-     - 0.593 V
-     - 0.588 V
-     - ff_hot, 70 C, 1.08 V
+     - 0.590 V
+     - 0.589 V
+     - ss_cold, 70 C, 1.08 V
      - extracted
    * - Output, highest
      - loads, supply and temperature, mean + 3 sigma of 30 samples
@@ -211,92 +211,92 @@ following table.
    * - Line regulation
      - 1.08 to 1.32 V, low range, 100 nA
      - at most 10 mV
-     - 0.16 mV
-     - 2.23 mV
+     - 0.14 mV
+     - 0.35 mV
      - ff_hot
      - extracted
    * - Load step, low range
      - 50 to 100 to 50 nA, 1 us edges, deviation
      - at most 100 mV
      - 13.1 mV
-     - 14.4 mV
+     - 13.9 mV
      - ff_wcs
      - extracted
    * - Settling, low range
      - same step, to within 5 mV
      - at most 500 us
-     - 109 us
-     - 120 us
+     - 111 us
+     - 123 us
      - ss_cold
      - extracted
    * - Load step, high range
      - 2.5 to 5 to 2.5 uA, 50 us ramps, deviation
      - at most 100 mV
-     - 5.84 mV
-     - 6.13 mV
+     - 13.6 mV
+     - 15.1 mV
      - ss_cold
      - extracted
    * - Range change
      - at 100 nA, both directions
      - at most 30 mV
-     - 0.11 mV
-     - 3.34 mV
+     - 4.28 mV
+     - 12.8 mV
      - ff_hot
      - extracted
    * - Quiescent current, low range
      - typical, 1.2 V, 27 C
      - at most 150 nA
-     - 67.1 nA
-     - 67.1 nA
+     - 65.6 nA
+     - 65.6 nA
      - tt
      - extracted
    * - Quiescent current, high range
      - typical, 1.2 V, 27 C
      - at most 500 nA
-     - 127.4 nA
-     - 127.4 nA
+     - 86.2 nA
+     - 86.2 nA
      - tt
      - extracted
    * - Phase margin
      - low range 40 and 100 nA, high range 0.5 and 5 uA
      - at least 45 deg
-     - 55.1 deg
-     - 47.2 deg
+     - 55.8 deg
+     - 47.9 deg
      - ff_wcs
      - extracted
    * - Time to regulation
      - 10 us supply ramp
      - at most 1000 us
-     - 456 us
-     - 514 us
+     - 479 us
+     - 577 us
      - ss_cold
      - extracted
    * - Reference start-up
      - 10 us supply ramp
      - at most 500 us
-     - 81.0 us
+     - 81.5 us
      - 85.5 us
      - ss_cold
      - schematic
    * - Model line agreement
      - model against transistors, 1 is the 25 % or 1 mV bound
      - at most 1
-     - 0.006
-     - 0.374
+     - 0.003
+     - 0.074
      - ff_wcs
      - model and extracted
    * - Supply rejection (stretch)
      - 10 kHz, low range
      - at least 20 dB
-     - 1.08 dB
-     - 0.50 dB, missed
+     - 1.12 dB
+     - 0.29 dB, missed
      - ff_hot
      - extracted
    * - Output noise (stretch)
      - 10 Hz to 100 kHz
      - at most 100 uV
-     - 61.6 uV
-     - 66.5 uV
+     - 56.8 uV
+     - 61.9 uV
      - ff_hot
      - model
    * - Core area
@@ -308,8 +308,9 @@ following table.
      - drawn
 
 The project's own rows guard the range switch, the loop's place below the
-output pole, power-up, supply dips, light loads and the model. They were met
-in the same run, as the table below gives.
+output pole, power-up, supply dips, light loads and the model. The table
+below gives them from the same run; the row marked open stands on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -321,106 +322,117 @@ in the same run, as the table below gives.
      - Worst
      - Where
      - Source
-   * - Quiescent step, low to high range
+   * - Quiescent step, low to high range, 500 nA (open)
      - at least 50 nA
-     - 60.2 nA
-     - 56.2 nA
+     - 20.6 nA
+     - 14.3 nA
+     - ss_cold
+     - extracted
+   * - Quiescent step, low to high range, 50 uA
+     - at least 60 nA
+     - 95.1 nA
+     - 71.9 nA
+     - ss_cold
+     - extracted
+   * - Quiescent step, high range to burst, 50 uA
+     - at least 50 nA
+     - 121.7 nA
+     - 80.7 nA
      - ss_cold
      - extracted
    * - Low-range quiescent current, every corner
      - at most 150 nA
-     - 67.1 nA
-     - 132.9 nA
+     - 65.6 nA
+     - 131.8 nA
      - ff_hot
      - extracted
    * - Crossover over output pole, low range, 40 nA
      - at most 0.87
-     - 0.46
-     - 0.65
+     - 0.45
+     - 0.63
      - ff_wcs
      - extracted
    * - Crossover over output pole, high range, 500 nA
      - at most 0.87
-     - 0.27
-     - 0.36
+     - 0.09
+     - 0.16
      - ff_wcs
      - extracted
    * - Output peak, supply ramps of 10 us to 5 ms
      - at most 0.66 V
-     - 0.615 V
-     - 0.618 V
+     - 0.628 V
+     - 0.636 V
      - ff_hot
      - extracted
    * - Regulation after vdd reaches 1.08 V, ramps of 10 us to 5 ms
      - at most 1000 us
-     - 345 us
-     - 383 us
+     - 348 us
+     - 432 us
      - ss_cold
      - extracted
    * - Output peak through a dip to 0.5 V or 0 V
      - at most 0.66 V
-     - 0.600 V
-     - 0.601 V
-     - ss_cold
+     - 0.612 V
+     - 0.623 V
+     - ff_hot
      - extracted
    * - Regulation after vdd returns to 1.08 V
      - at most 1000 us
-     - 377 us
-     - 460 us
+     - 438 us
+     - 513 us
      - ss_cold
      - extracted
    * - Phase margin, high range at 100 nA
      - at least 30 deg
-     - 68.1 deg
-     - 46.8 deg
+     - 65.3 deg
+     - 54.6 deg
      - ff_hot
      - extracted
    * - Phase margin, high range at 40 nA
      - at least 30 deg
-     - 54.2 deg
-     - 36.1 deg
+     - 50.9 deg
+     - 41.3 deg
      - ff_wcs
      - extracted
    * - Phase margin, low range with no load outside (reported)
      - none
-     - 29.3 deg
-     - 27.9 deg
+     - 30.1 deg
+     - 28.2 deg
      - ss_cold
      - extracted
    * - Model line figure over the transistors'
      - 0.5 to 2
-     - 1.03
-     - 0.99 to 1.17
+     - 1.02
+     - 1.00 to 1.24
      - ss_cold, ff_wcs
      - model and extracted
    * - Model's lowest output, mean - 3 sigma of 30 samples
      - at least 0.570 V
-     - 0.593 V
-     - 0.591 V
-     - ff_hot
+     - 0.588 V
+     - 0.587 V
+     - ss_cold
      - model
    * - Model's highest output, mean + 3 sigma of 30 samples
      - at most 0.630 V
-     - 0.604 V
-     - 0.604 V
-     - tt
+     - 0.605 V
+     - 0.605 V
+     - ff_wcs
      - model
 
 The loop, load-step, range and 10 us start-up figures are the worse of the
-runs with 1 fF and with 20 pF outside. The model's line figure is 0.165 mV
-against the transistors' 0.160 mV at tt, and 2.60 mV against 2.23 mV at
-ff_hot. Over the supply and temperature grid the model's window stays within
-0.590 to 0.605 V with 3 sigma at every corner, and its noise agrees with the
-closed regulator's ``.noise`` within 0.5 % (``doc/model_record.rst``, made by
-``make records`` at commit 14e3b54, whose model and decks are those of
-83e0759).
+runs with 1 fF and with 20 pF outside. Over the supply and temperature grid
+the model's window stays within 0.590 to 0.605 V with 3 sigma at every
+corner, and its noise agrees with the closed regulator's ``.noise`` within
+0.5 % (``doc/model_record.rst``, made by ``make records`` at commit
+14e3b54, before the burst range; it was not made again for this run).
 
 5. Typical curves
 =================
 
 The curves below are generated by ``tonal/curves.py`` (``make curves``)
-from the tables of the sign-off run of ``signoff/tonal.toml`` at commit 83e0759, on the extracted core. Each figure names that
-run in its footer.
+from the tables of the sign-off run of ``signoff/tonal.toml`` at commit
+83e0759, on the extracted core, before the burst range. They were not made
+again for the run of section 4. Each figure names its run in its footer.
 
 .. figure:: curves/load_steps.png
 
@@ -474,8 +486,8 @@ the following table.
      - Source
    * - ``tonal_core``
      - 127.3 x 121.7 um, 15,487 um2
-     - drawn, DRC clean with the kit's decks, LVS match (70 devices, 7
-       ports), 511 fF of extracted wiring
+     - drawn, DRC clean with the kit's decks, LVS match (108 devices, 8
+       ports), 694 fF of extracted wiring
    * - ``tonal_cout``
      - six MIM squares of 74.5 um, 33,300 um2 of MIM
      - schematic, not drawn
@@ -483,7 +495,7 @@ the following table.
      - six rhigh units of 0.5 um by 34 runs of 49 um
      - schematic, not drawn
    * - ``tonal_bias``
-     - 22 MOS devices, the longest 0.2 um by 80 um
+     - 34 MOS devices, the longest 0.3 um by 54 um
      - schematic, not drawn
 
 .. figure:: tonal_core_layout.png
@@ -501,31 +513,31 @@ extracted core.
 
 Raise ``range_hi`` before the load rises above 100 nA, and lower it only
 after the load has fallen to 100 nA or less. A change of range at 100 nA
-moves the output by at most 3.34 mV. The high range keeps at least
-36.1 degrees of phase margin down to 40 nA, so ``range_hi`` may rise before
-the active load starts. The high range adds 56.2 nA or more of
+moves the output by at most 12.8 mV. The high range keeps at least
+41.3 degrees of phase margin down to 40 nA, so ``range_hi`` may rise before
+the active load starts. The high range adds 14.3 nA or more of
 quiescent current.
 
 7.2 Light loads
 ---------------
 
 With the divider as its only load, the low range has a phase margin of
-27.9 degrees at worst over the sign-off corners (ss_cold, extracted core,
+28.2 degrees at worst over the sign-off corners (ss_cold, extracted core,
 sign-off run of section 4) and 26.0 degrees at the ss_hot crossing (ss,
 1.08 V, 70 C, wcs passives, extracted core, ``make crossings``). That case
 is reported and not specified. Below 0.5 uA the high range's tail follows a
-1/100 replica of the pass current, so the range crosses like the low range:
-46.8 degrees at 100 nA and 36.1 degrees at 40 nA.
+1/100 replica of the pass current through a square-root follower: 54.6
+degrees at 100 nA and 41.3 degrees at 40 nA.
 
 7.3 Start-up and brown-out
 --------------------------
 
 The pass gate is held at ``vdd`` until the supply passes about 0.95 V and
 for about 200 us after. From a 10 us ramp the output is in regulation within
-514 us, and for ramps of 10 us to 5 ms within 383 us of the supply
-reaching 1.08 V, with a peak of at most 0.618 V. After a 100 us dip to
-0.5 V or 0 V the output returns within 460 us of the supply reaching
-1.08 V again, with a peak of 0.601 V. Below about 0.95 V the output is
+577 us, and for ramps of 10 us to 5 ms within 432 us of the supply
+reaching 1.08 V, with a peak of at most 0.636 V. After a 100 us dip to
+0.5 V or 0 V the output returns within 513 us of the supply reaching
+1.08 V again, with a peak of 0.623 V. Below about 0.95 V the output is
 not regulated, and the macro has no brown-out flag.
 
 7.4 Output capacitance
@@ -547,16 +559,18 @@ filter.
 8. Verification status
 ======================
 
-Both sign-off configurations end SIGNOFF PASS in the sign-off run of ``signoff/tonal.toml`` at commit 83e0759:
-``signoff/tonal.toml`` meets its 28 rows at every corner and catches its
-three planted faults (the reference's start-up injector left out, the range
-switch driven from the wrong phase, and the divider's top unit at twice its
-length), and ``signoff/tonal_core.toml`` passes DRC, LVS, extraction, its
-own row and its planted layout fault (a missing via on the pass gate).
+In the CI run of section 4, ``signoff/tonal.toml`` ends SIGNOFF OPEN: every
+locked row is met at every corner and sample, its two planted faults are
+caught (the reference's start-up injector left out, and the divider's top
+unit at twice its length), and every row it misses stands on
+``signoff/pending``. ``signoff/tonal_core.toml`` ends SIGNOFF PASS with
+DRC, LVS, extraction, its own row and three planted faults (a missing via
+on the pass gate, and the range and burst foot switches driven from the
+wrong phase).
 
 The items below are open and listed on ``signoff/pending``.
 
-- Supply rejection at 10 kHz, a stretch row, is 0.50 dB against 20 dB.
+- Supply rejection at 10 kHz, a stretch row, is 0.29 dB against 20 dB.
   Above the crossover Cc holds the gate to ``vout``, and 20 dB would need
   about 130 pF from the gate to ``vdd`` or 700 pF at ``vout``.
 - The amplifier's gain is 23.6 to 34.4 dB against a target of 43.5 dB. Every
@@ -565,11 +579,18 @@ The items below are open and listed on ``signoff/pending``.
   so ``layout/check_rules.py`` measures both in full.
 - At ff, 0 C and 1.32 V the schematic core shows a DC loop gain of the wrong
   sign in the high range at 100 nA; the extracted core does not.
-- A third range for a 50 uA radio burst and a brown-out flag are not built.
+- The burst range is built and regulates, but its sequence misses its
+  deviation, settling and leaving rows, so the third range is not
+  finished. The brown-out flag is not built.
+- Fast supply steps carry the output to 0.389 and 0.808 V against 0.540 to
+  0.660 V.
+- The high range's quiescent step at 500 nA is 14.3 nA against 50 nA,
+  because the square-root follower puts little tail into it.
+- At ss_cold most benches reach their DC point only through the simulator's
+  transient fallback, because the hold's supply divider carries 115 pA
+  there, and so does the first point of ``burst_dc`` at tt.
 
-signoff also notes that several benches reached their operating point only
-through ngspice's transient fallback, which runs 5 ms of settling. It labels
-every row of ``signoff/tonal.toml`` "on the schematic" because
+signoff labels every row of ``signoff/tonal.toml`` "on the schematic" because
 ``tonal_bias``, ``tonal_divider`` and ``tonal_cout`` have no layout, and its
 note names those three cells and the kit's inverter that drives ``range_hi``
 in the testbenches. ``tonal_core`` is simulated from its extracted layout in

@@ -53,79 +53,92 @@ may rise before the active load starts.
 
 | Range | Specified load | Least load with a margin held by a row | Worst margin there |
 |---|---|---|---|
-| low | 40 to 100 nA | 40 nA (45 degrees) | 47.2 degrees, ff_wcs |
-| low | none outside | reported | 27.9 degrees, ss_cold |
-| high | 0.5 to 5 uA | 40 nA (30 degrees) | 36.1 degrees, ff_wcs |
+| low | 40 to 100 nA | 40 nA (45 degrees) | 47.9 degrees, ff_wcs |
+| low | none outside | reported | 28.2 degrees, ss_cold |
+| high | 0.5 to 5 uA | 40 nA (30 degrees) | 41.3 degrees, ff_wcs |
 
 ## 2. Results
 
-The burst range, the range receivers and the square-root follower were
-added after the run below. The sign-off run of that change (fresh clone,
-`.ci/run`, extracted core) ended SIGNOFF FAIL only on rows that are now on
-`signoff/pending`: the burst sequence's deviation (180 to 197 mV), settling
-(231 to 296 us) and leaving (131 to 157 mV), `iq_step` (14.5 to 34.4 nA),
-the three `line_step` rows, and runs that stopped with "timestep too small"
-or found no open-loop point (one accuracy sample, startup at ff_hot, ten
-model samples at ss_cold). In that run the locked phase margin was 47.7
-degrees worst (ff_wcs), the burst output 0.591 to 0.598 V with 2.6 mV of
-line change, the burst range's margin at least 92.8 degrees at 5 and 50 uA
-and 33.9 degrees at its light loads, and the low range drew 67.1 nA at tt
-and 133.2 nA at ff_hot. Its figures replace the tables below once the open
-rows are closed.
-
-The figures below come from the sign-off run of `signoff/tonal.toml` at
-commit 83e0759 (signoff 1.6c), which ended SIGNOFF PASS. `tonal_core` was
+The figures below come from the sign-off run of `signoff/tonal.toml` in
+`.ci/run` in a fresh clone of commit c2757fe with an empty HOME (signoff
+1.6c), which took 20.7 minutes on 8 cores. That run ended SIGNOFF OPEN:
+every locked row is met at every corner and sample, and every row it
+missed stands on `signoff/pending` with its figure (the burst sequence,
+the supply steps and the high range's quiescent step). `tonal_core` was
 drawn and extracted with its wiring capacitance, and the bias, divider and
 output capacitor were simulated from their schematics. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, 0 C, wcs passives), ff_hot (1.32 V, 70 C,
 bcs passives) and ff_wcs (1.32 V, 70 C, wcs passives); the accuracy rows use
 the three locked corners. Each figure is the worst over the corners unless
-the row is typical only. The datasheet, `doc/datasheet.rst`, carries the
-same figures with their conditions and typical values.
+the row is typical only.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output error, both ranges, min and max load | at most 30 mV | 3.99 mV | ff_hot | extracted |
-| Lowest output, mean - 3 sigma of 30 samples | at least 0.570 V | 0.588 V | ff_hot, 70 C, 1.08 V | extracted |
+| Output error, both ranges, min and max load | at most 30 mV | 4.07 mV | ss_cold | extracted |
+| Lowest output, mean - 3 sigma of 30 samples | at least 0.570 V | 0.589 V | ss_cold, 70 C, 1.08 V | extracted |
 | Highest output, mean + 3 sigma of 30 samples | at most 0.630 V | 0.605 V | ss_cold, 70 C, 1.08 V | extracted |
-| Line regulation, 1.08 to 1.32 V, 100 nA | at most 10 mV | 2.23 mV | ff_hot | extracted |
-| Low-range step deviation, 50 to 100 nA | at most 100 mV | 14.4 mV | ff_wcs | extracted |
-| Low-range settling to 5 mV | at most 500 us | 120 us | ss_cold | extracted |
-| High-range step deviation, 2.5 to 5 uA | at most 100 mV | 6.13 mV | ss_cold | extracted |
-| Range change at 100 nA | at most 30 mV | 3.34 mV | ff_hot | extracted |
-| Quiescent current, low range, typical | at most 150 nA | 67.1 nA | tt | extracted |
-| Quiescent current, high range, typical | at most 500 nA | 127.4 nA | tt | extracted |
-| Phase margin at the four locked loads | at least 45 deg | 47.2 deg | ff_wcs | extracted |
-| Time to regulation, 10 us supply ramp | at most 1000 us | 514 us | ss_cold | extracted |
+| Line regulation, 1.08 to 1.32 V, 100 nA | at most 10 mV | 0.35 mV | ff_hot | extracted |
+| Low-range step deviation, 50 to 100 nA | at most 100 mV | 13.9 mV | ff_wcs | extracted |
+| Low-range settling to 5 mV | at most 500 us | 123 us | ss_cold | extracted |
+| High-range step deviation, 2.5 to 5 uA | at most 100 mV | 15.1 mV | ss_cold | extracted |
+| Range change at 100 nA | at most 30 mV | 12.8 mV | ff_hot | extracted |
+| Quiescent current, low range, typical | at most 150 nA | 65.6 nA | tt | extracted |
+| Quiescent current, high range, typical | at most 500 nA | 86.2 nA | tt | extracted |
+| Phase margin at the four locked loads | at least 45 deg | 47.9 deg | ff_wcs | extracted |
+| Time to regulation, 10 us supply ramp | at most 1000 us | 577 us | ss_cold | extracted |
 | Reference start-up | at most 500 us | 85.5 us | ss_cold | schematic |
-| Model line agreement | at most 1 | 0.374 | ff_wcs | model and extracted |
-| Supply rejection at 10 kHz (stretch) | at least 20 dB | 0.50 dB, missed | ff_hot | extracted |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 66.5 uV | ff_hot | model |
+| Model line agreement | at most 1 | 0.074 | ff_wcs | model and extracted |
+| Supply rejection at 10 kHz (stretch) | at least 20 dB | 0.29 dB, missed | ff_hot | extracted |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 100 uV | 61.9 uV | ff_hot | model |
 | Core area (reported) | none | 15,487 um2 | | drawn core |
 
-The project's own rows were met in the same run.
+The project's own rows are given in the following table from the same run.
+The rows marked open stand on `signoff/pending`.
 
 | Own row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Quiescent step, low to high range | at least 50 nA | 56.2 nA | ss_cold | extracted |
-| Low-range quiescent current, every corner | at most 150 nA | 132.9 nA | ff_hot | extracted |
-| Crossover over output pole, low range, 40 nA | at most 0.87 | 0.65 | ff_wcs | extracted |
-| Crossover over output pole, high range, 500 nA | at most 0.87 | 0.36 | ff_wcs | extracted |
-| Output peak, supply ramps of 10 us to 5 ms | at most 0.66 V | 0.618 V | ff_hot | extracted |
-| Regulation after vdd reaches 1.08 V | at most 1000 us | 383 us | ss_cold | extracted |
-| Output peak through a dip to 0.5 V or 0 V | at most 0.66 V | 0.601 V | ss_cold | extracted |
-| Regulation after vdd returns to 1.08 V | at most 1000 us | 460 us | ss_cold | extracted |
-| Phase margin, high range at 100 nA | at least 30 deg | 46.8 deg | ff_hot | extracted |
-| Phase margin, high range at 40 nA | at least 30 deg | 36.1 deg | ff_wcs | extracted |
-| Phase margin, low range, no load outside (reported) | none | 27.9 deg | ss_cold | extracted |
-| Model line figure over the transistors' | 0.5 to 2 | 0.99 to 1.17 | ss_cold, ff_wcs | model and extracted |
-| Model's lowest output, mean - 3 sigma of 30 samples | at least 0.570 V | 0.591 V | ff_hot | model |
-| Model's highest output, mean + 3 sigma of 30 samples | at most 0.630 V | 0.604 V | tt | model |
+| Quiescent step, low to high range, 500 nA (open) | at least 50 nA | 14.3 nA | ss_cold | extracted |
+| Quiescent step, low to high range, 50 uA | at least 60 nA | 71.9 nA | ss_cold | extracted |
+| Quiescent step, high range to burst, 50 uA | at least 50 nA | 80.7 nA | ss_cold | extracted |
+| Low-range quiescent current, every corner | at most 150 nA | 131.8 nA | ff_hot | extracted |
+| Crossover over output pole, low range, 40 nA | at most 0.87 | 0.63 | ff_wcs | extracted |
+| Crossover over output pole, high range, 500 nA | at most 0.87 | 0.16 | ff_wcs | extracted |
+| Output peak, supply ramps of 10 us to 5 ms | at most 0.66 V | 0.636 V | ff_hot | extracted |
+| Regulation after vdd reaches 1.08 V | at most 1000 us | 432 us | ss_cold | extracted |
+| Output peak through a dip to 0.5 V or 0 V | at most 0.66 V | 0.623 V | ff_hot | extracted |
+| Regulation after vdd returns to 1.08 V | at most 1000 us | 513 us | ss_cold | extracted |
+| Lowest output, 10 us supply steps (open) | at least 0.540 V | 0.389 V | ss_cold | extracted |
+| Highest output, 10 us supply steps (open) | at most 0.660 V | 0.808 V | ss_cold | extracted |
+| Settling after a supply step (open) | at most 500 us | 600 us, unsettled | ss_cold | extracted |
+| Phase margin, high range at 100 nA | at least 30 deg | 54.6 deg | ff_hot | extracted |
+| Phase margin, high range at 40 nA | at least 30 deg | 41.3 deg | ff_wcs | extracted |
+| Phase margin, high range at 200 and 300 nA | at least 30 deg | 65.4 deg | ff_hot | extracted |
+| Phase margin, burst at 5 and 50 uA | at least 45 deg | 92.7 deg | ff_hot | extracted |
+| Phase margin, burst at 40 nA, 300 nA and 1 uA | at least 30 deg | 34.4 deg | ff_wcs | extracted |
+| Phase margin, low range, no load outside (reported) | none | 28.2 deg | ss_cold | extracted |
+| Burst output, 5 and 50 uA, 1.08 to 1.32 V | 0.570 to 0.630 V | 0.591 to 0.598 V | ff_wcs, ss_cold | extracted |
+| Burst line change at 50 uA | at most 10 mV | 2.58 mV | ff_hot | extracted |
+| Entering burst at the sleep load | at most 30 mV | 4.84 mV | ff_hot | extracted |
+| Burst sequence deviation (open) | at most 100 mV | 197 mV | ss_cold | extracted |
+| Burst sequence settling (open) | at most 200 us | 353 us | ss_cold | extracted |
+| Leaving burst (open) | at most 30 mV | 215 mV | tt | extracted |
+| Ground current in burst at 50 uA, typical | at most 2500 nA | 914 nA | tt | extracted |
+| Ground current, burst high at 100 nA, typical | at most 300 nA | 83.1 nA | tt | extracted |
+| Model line figure over the transistors' | 0.5 to 2 | 1.00 to 1.24 | ss_cold, ff_wcs | model and extracted |
+| Model's lowest output, mean - 3 sigma of 30 samples | at least 0.570 V | 0.587 V | ss_cold | model |
+| Model's highest output, mean + 3 sigma of 30 samples | at most 0.630 V | 0.605 V | ff_wcs | model |
 
-The loop, load-step, range and start-up figures are the worse of two runs,
-with no capacitance outside the macro and with 20 pF. All three planted
-faults of the configuration were caught. The run notes that several benches
-reached their operating points only through ngspice's transient fallback.
+The loop, load-step, range, start-up and supply-step figures are the worse
+of two runs, with no capacitance outside the macro and with 20 pF. Both
+planted faults of the configuration were caught. No bench reached its
+operating point through ngspice's transient fallback at tt, ff_hot or
+ff_wcs, except the first point of `burst_dc` at tt. At ss_cold most benches
+with a DC point need it, because the hold's supply divider carries only
+115 pA there (design note 9.5); both cases stand on `signoff/pending`.
+
+The low range's current has 0.02 nA at tt and 1.1 nA at ff_hot of the
+switches that hold the tail's unused stacks (65.61 to 65.63 nA and 130.75 to
+131.81 nA, `iq` on the extracted core before and after them).
 
 Every row simulates `tonal_core` from its extracted layout, and
 `tonal_bias`, `tonal_divider` and `tonal_cout` from their schematics,
@@ -135,12 +148,13 @@ its note names those three cells and the kit's inverter that drives
 `range_hi` in the testbenches. The label therefore marks the blocks that are
 not drawn, and it is the command's wording, not a fault.
 
-`signoff run signoff/tonal_core.toml` ends SIGNOFF PASS: DRC with the kit's
-decks, LVS (70 devices and 7 ports), extraction (511 fF of wiring), the
-core's own operating-point row at the three locked corners, and its planted
-layout fault. The corner crossings are recorded in `doc/crossings.rst`, the
-model's long records in `doc/model_record.rst`, and the design failures met
-in `doc/design_notes.rst`.
+`signoff run signoff/tonal_core.toml` ends SIGNOFF PASS in the same CI run:
+DRC with the kit's decks, LVS (108 devices and 8 ports), extraction (694 fF
+of wiring), the core's own operating-point row at the three locked corners,
+its planted layout fault and the two select-switch faults. The corner
+crossings are recorded in `doc/crossings.rst` (made before the burst
+range), the model's long records in `doc/model_record.rst`, and the design
+failures met in `doc/design_notes.rst`.
 
 ## 3. Model
 
@@ -181,8 +195,7 @@ temperature grid and checks its noise against the transistors' in
 thermal noise against 4kTR. After `make test`, `make curves` draws the
 datasheet's curves in `doc/curves/` from that sign-off run. CI calls
 `.ci/run`, which installs what the run needs and then calls `make test`;
-it took 32 minutes on 8 cores in a fresh clone of the commit that added the
-burst range (over the 25 minute aim, design note 8).
+it took 20.7 minutes on 8 cores in a fresh clone of commit c2757fe.
 
 ## 5. Tools
 
