@@ -1013,6 +1013,10 @@ smoothly), and in two with a 5 us step limit. With a 2 us step limit, the
 startup bench's own, all 360 runs end (``signoff sim signoff/tonal.toml
 accuracy --corner C --samples 30`` at tt, ss_cold and ff_hot).
 
+A 1 pF capacitance on the bench's reference line was tried first, since
+every stop names ``vref``. In the sign-off run of that change it moved the
+stops to ``loop`` and the model at ss_cold, so it was not kept.
+
 9.9 Model starts at ss_cold
 ===========================
 
