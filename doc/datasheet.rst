@@ -132,7 +132,7 @@ The figures of section 4 hold over the conditions in the following table.
    * - ``range_hi``, ``burst``
      - 0 V
      - ``vdd``
-     - a high of 0.57 V or more, a low of 0.1 V or less (receiver trips at 0.13 to 0.40 V)
+     - a high of 0.57 V or more and a low at vss (a low of 0.1 V can read as high at ff and 70 C)
 
 3.3 Supply ramps and dips
 -------------------------
@@ -244,14 +244,14 @@ following table.
      - ff_hot
      - extracted
    * - Quiescent current, low range
-     - typical, 1.2 V, 27 C
+     - typical, 1.2 V, 27 C, 40 nA load
      - at most 150 nA
      - 65.6 nA
      - 65.6 nA
      - tt
      - extracted
    * - Quiescent current, high range
-     - typical, 1.2 V, 27 C
+     - typical, 1.2 V, 27 C, 0.5 uA load
      - at most 500 nA
      - 86.2 nA
      - 86.2 nA

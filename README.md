@@ -82,8 +82,8 @@ the row is typical only.
 | Low-range settling to 5 mV | at most 500 us | 123 us | ss_cold | extracted |
 | High-range step deviation, 2.5 to 5 uA | at most 100 mV | 15.1 mV | ss_cold | extracted |
 | Range change at 100 nA | at most 30 mV | 12.8 mV | ff_hot | extracted |
-| Quiescent current, low range, typical | at most 150 nA | 65.6 nA | tt | extracted |
-| Quiescent current, high range, typical | at most 500 nA | 86.2 nA | tt | extracted |
+| Quiescent current, low range, typical, 40 nA load | at most 150 nA | 65.6 nA | tt | extracted |
+| Quiescent current, high range, typical, 0.5 uA load | at most 500 nA | 86.2 nA | tt | extracted |
 | Phase margin at the four locked loads | at least 45 deg | 47.9 deg | ff_wcs | extracted |
 | Time to regulation, 10 us supply ramp | at most 1000 us | 577 us | ss_cold | extracted |
 | Reference start-up | at most 500 us | 85.5 us | ss_cold | schematic |
