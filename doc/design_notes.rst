@@ -723,11 +723,11 @@ of 0.15u/0.13u NMOS (0.5 V threshold) against a 1u/16u PMOS source of about
 stage trips at 0.40 V at ss_cold, 0.27 V at tt and 0.13 V at ff_hot (plain
 ngspice sweep of the tail cell). These trips predate the stack keepers MKR
 and MKB of note 9.2, which hold the stack's middle node at vss while the
-select is low and so lower them; a select low is therefore specified at vss.
-With the selects driven from an sg13g2_inv_1 on ``vout`` and from one on a
-``vdd`` supply, ``iq`` differs by 0.001 nA at tt and 0.05 nA at ff_hot in
-the low range, and by 0.07 nA at ff_hot in the high range. The drivers' own
-draw from ``vout`` is metered in the deck and counted with the load.
+select is low and so lower them. With the selects driven from an
+sg13g2_inv_1 on ``vout`` and from one on a ``vdd`` supply, ``iq`` differs by
+0.001 nA at tt and 0.05 nA at ff_hot in the low range, and by 0.07 nA at
+ff_hot in the high range. The drivers' own draw from ``vout`` is metered in
+the deck and counted with the load.
 
 7.2 Local loop through the pass-current follower
 ================================================
