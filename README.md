@@ -195,7 +195,8 @@ temperature grid and checks its noise against the transistors' in
 thermal noise against 4kTR. After `make test`, `make curves` draws the
 datasheet's curves in `doc/curves/` from that sign-off run. CI calls
 `.ci/run`, which installs what the run needs and then calls `make test`;
-it took 20.7 minutes on 8 cores in a fresh clone of commit c2757fe.
+it took 20.7 minutes on 8 cores in a fresh clone of commit c2757fe, and
+21.5 minutes in a fresh clone of commit 0c6cc05, which changed documents only.
 
 ## 5. Tools
 
