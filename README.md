@@ -196,7 +196,8 @@ thermal noise against 4kTR. After `make test`, `make curves` draws the
 datasheet's curves in `doc/curves/` from that sign-off run. CI calls
 `.ci/run`, which installs what the run needs and then calls `make test`;
 it took 20.7 minutes on 8 cores in a fresh clone of commit c2757fe, and
-21.5 minutes in a fresh clone of commit 0c6cc05, which changed documents only.
+21.5 and 24.2 minutes in fresh clones of commits 0c6cc05 and 55c7507,
+which changed documents only, so the same work varies by about 3 minutes.
 
 ## 5. Tools
 
